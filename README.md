@@ -1,0 +1,29 @@
+# binsize
+
+binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos). It characterises the devices with batch ngspice, sizes a stage against its specification, writes the schematic and testbenches, and draws the layout with klayout.db on its own primitives. The first block is the active low-pass input stage (alpf) of a MEMS-microphone readout ahead of a VCO-based delta-sigma modulator.
+
+## Use
+
+On a fresh machine with the tools below, two commands are needed:
+
+```
+make
+make test
+```
+
+`make` builds every netlist and layout from source into `build/`. `make test` runs the tests and then `signoff run signoff/alpf.toml`.
+
+## Tools
+
+The project needs ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`, which judges what the project has built. A block is signed off only where the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints at the end of each run.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `binsize/` | the Python package (ngspice runs, layout primitives) |
+| `blocks/alpf/` | the stage's schematic and testbenches |
+| `blocks/prim/` | one-device schematics of the layout primitives |
+| `signoff/` | the sign-off configuration, copies of the locked limits, the open list |
+| `doc/` | datasheet and design review |
+| `tests/` | tests, with their inputs in `tests/cases/` |
