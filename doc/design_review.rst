@@ -1,0 +1,90 @@
+Design review
+=============
+
+The faults below were found in the plan of the alpf stage before design work started, by hand calculation and short ngspice runs of the hv PMOS. Each fix is part of the design. The last column names the test or run that covers the case, or the area of work that will build it where it does not exist yet.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Pair well on the tail node. gmb/gm of 0.45 to 0.50 enters the degeneration, so a stage sized to 10 dB lands near 7.8 dB and the noise of Rs rises by 2.2.
+     - binding rows (gain, noise)
+     - Each pair device sits in its own n-well tied to its source. The model uses gmb wherever a bulk is not on its source.
+     - ac bench at every corner (exists). Prediction check and a one-pair run against the model are open (sizer).
+   * - 2
+     - Follower driven from the 2 pF sensor. Its own noise is raised by (Cm + Cgd + Cgs + Cgb)/(Cm + Cgd), because the floating gate follows the source.
+     - binding row (noise)
+     - The model carries the capacitive factor, characterisation adds floating-gate runs, and the budget starts from a short, wide follower.
+     - Open: floating-gate run against the model (characterisation), noise bench at every corner (benches).
+   * - 3
+     - Noise power rises by about 25% from 27 C to 85 C, more than the plan's margin.
+     - binding row (noise)
+     - The sizer minimises the largest noise over 27 C and 85 C, with attempts recorded from the first sizing.
+     - Open: noise bench at the hot corners (benches), record of attempts (sizer).
+   * - 4
+     - Per-device noise terms of a follower exceed its total in the stage, which looked like an OSDI noise fault. The excess is the capacitive factor of case 2, and PSP's drain and gate noise are correlated.
+     - prediction check
+     - Only noise totals are used. ``.noise`` is compared with the op-point sid and sfl with the gate on an ideal source.
+     - Open: characterisation test at one bias point (characterisation).
+   * - 5
+     - Cascode gates biased from a branch to VSS put the whole supply ripple across the tail device and limit PSRR to about 45 dB.
+     - binding row (PSRR)
+     - The cascode gates are made in the reference branch and referred to VDD.
+     - Open: psrr bench at every corner (benches).
+   * - 6
+     - A ring check that any ring satisfies still passes with the outer p-type ring removed, so the ring fault is never caught.
+     - sign-off (faults)
+     - The check requires a closed p-type ring outside the wells and a closed n-type ring in each pair well, and one type never counts for the other.
+     - Open: ring check, its tests and the ring fault (layout).
+   * - 7
+     - The outputs sit at A D/(A_sf gm/ID), well above the planned 0.5 V, and the pair leaves saturation at ff_hot, where the gain falls to 7.26 dB.
+     - binding row (gain)
+     - The sizer holds every device at VDSAT plus 100 mV plus the output swing at the slow and fast corners and at both ends of the bias range. Tables are made at five process and temperature pairs.
+     - op bench at every corner (exists, prints the tail drops). Open: pair margins in the op bench (benches) and the crossings study.
+   * - 8
+     - With ibias at 1.2 uA every branch scales, so the supply-current row fails at that crossing by construction.
+     - crossings, release
+     - The supply-current row is judged at the nominal 1 uA and 3.3 V. Runs at 0.8 and 1.2 uA report the current without holding it to the row.
+     - idd row at 3.3 V at every corner (exists). Open: crossings study.
+   * - 9
+     - THD in the weak-inversion limit is 17 dB pessimistic and would push Rs to 38 kohm.
+     - binding row (noise), through the sizer
+     - x is taken from the pair's gm/ID in the tables, and the estimate is calibrated once against the thd bench at ss_cold.
+     - Open: thd bench (benches), calibration test (sizer).
+   * - 10
+     - Gain spread of about plus or minus 1.05 dB over the corners, so a typical gain inside plus or minus 0.5 dB of 10 dB can leave the window.
+     - binding row (gain)
+     - The typical gain is centred on the midpoint of the corner spread, and the sizer trims RL by simulation.
+     - ac bench at every corner (exists). Open: sizer test of the trim loop.
+   * - 11
+     - The follower-area fault can only be caught where the noise row passes.
+     - sign-off (faults)
+     - The design is not changed to make the fault catchable. The fault stays on the open list while the noise row is open.
+     - Open list row for the follower-area fault (exists).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias, the tail cascode keeps 12 mV at tt and 4 mV at ss_cold, and the follower cascodes 42 mV at ss_cold. The tail current holds at 8 uA, because the mirror device alone is still saturated, and the sum of the supply-to-output gains at 1 kHz rises from -68 dB to -51 dB at ss_cold.
+     - binding rows (PSRR, headroom)
+     - A low-voltage cascode in the reference branch. The reference device's gate sits on its cascode's drain, and an rppd of 300 kohm sets the cascode gates 0.3 V lower, so the mirror devices keep about 0.45 V.
+     - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by ``tests/cases/two_diode_bias.patch``, ``signoff run signoff/alpf.toml --only spec,goals`` fails the cascode goal at 4.1 mV (ss_cold).
