@@ -84,7 +84,7 @@ Cases of the second review
      - Fix
      - Covered by
    * - 12
-     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias, the tail cascode keeps 12 mV at tt and 4 mV at ss_cold, and the follower cascodes 42 mV at ss_cold. The tail current holds at 8 uA, because the mirror device alone is still saturated, and the sum of the supply-to-output gains at 1 kHz rises from -68 dB to -51 dB at ss_cold.
+     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias, the tail cascode keeps 12 mV at tt and 4 mV at ss_cold, and the follower cascodes 42 mV at ss_cold. The tail current holds at 8 uA, because the mirror device alone is still saturated. In an ac run with 1 V on VDD and the inputs at rest, the sum of the supply-to-output gains at 1 kHz rises from -68 dB to -51 dB at ss_cold.
      - binding rows (PSRR, headroom)
      - A low-voltage cascode in the reference branch. The reference device's gate sits on its cascode's drain, and an rppd of 300 kohm sets the cascode gates 0.3 V lower, so the mirror devices keep about 0.45 V.
      - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by ``tests/cases/two_diode_bias.patch``, ``signoff run signoff/alpf.toml --only spec,goals`` fails the cascode goal at 4.1 mV (ss_cold).
