@@ -1,7 +1,7 @@
 alpf: active low-pass input stage
 =================================
 
-The alpf stage amplifies the differential signal of a MEMS microphone by about 10 dB and sets the first pole of the readout, ahead of the V-I stage of a VCO-based delta-sigma modulator ("A Compact MEMS Microphone Digital Readout System Using LDO and PPA-Less VCO-Based Delta-Sigma Modulation Technique", section 3.1). This page describes the first cut, sized by hand from the plan's operating point. The sizer replaces these sizes later.
+The alpf stage amplifies the differential signal of a MEMS microphone by about 10 dB and sets the first pole of the readout, ahead of the V-I stage of a VCO-based delta-sigma modulator ("A Compact MEMS Microphone Digital Readout System Using LDO and PPA-Less VCO-Based Delta-Sigma Modulation Technique", section 3.1). This page describes the first cut, whose sizes come from a hand calculation at the planned operating point. The sizer replaces these sizes later.
 
 Circuit
 -------

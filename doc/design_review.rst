@@ -1,7 +1,7 @@
 Design review
 =============
 
-The faults below were found in the plan of the alpf stage before design work started, by hand calculation and short ngspice runs of the hv PMOS. Each fix is part of the design. The last column names the test or run that covers the case, or the area of work that will build it where it does not exist yet.
+The faults below were found in the design of the alpf stage before work on the circuit started, with hand calculations and short ngspice runs of the hv PMOS. Each fix is part of the design. The last column names the test or run that covers the case, or the area of work that will build it where it does not exist yet.
 
 Findings of the first review
 ----------------------------
@@ -26,7 +26,7 @@ Findings of the first review
      - The model carries the capacitive factor, characterisation adds floating-gate runs, and the budget starts from a short, wide follower.
      - Open: floating-gate run against the model (characterisation), noise bench at every corner (benches).
    * - 3
-     - Noise power rises by about 25% from 27 C to 85 C, more than the plan's margin.
+     - Noise power rises by about 25% from 27 C to 85 C, more than the margin of the noise budget.
      - binding row (noise)
      - The sizer minimises the largest noise over 27 C and 85 C, with attempts recorded from the first sizing.
      - Open: noise bench at the hot corners (benches), record of attempts (sizer).

@@ -1,5 +1,5 @@
-* alpf active low-pass input stage, first cut sized by hand
-* sizes and the hand calculation are in doc/alpf.rst
+* alpf active low-pass input stage, first cut from a hand calculation
+* sizes and their hand calculation are in the alpf datasheet
 .subckt alpf inp inn outp outn ibias vdd vss
 
 * bias reference with a low-voltage cascode
