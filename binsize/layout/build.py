@@ -3,6 +3,8 @@
 import pathlib
 import sys
 
+import klayout.db as db
+
 from . import new_layout
 
 BUILDERS = {}
@@ -28,7 +30,9 @@ def write(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
     partial = path.with_suffix(".gds.part")
-    layout.write(str(partial))
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(partial), options)
     partial.rename(path)
     return path
 
@@ -44,4 +48,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    # run through the package's module, whose registry the primitives fill
+    from binsize.layout.build import main as run
+    run()
