@@ -98,4 +98,66 @@ In the reference branch the drop across the mirror devices is VSG(MR) - VSG(MRC)
 Measured figures
 ----------------
 
-The first-cut figures on the schematic at the six corners of the specification are listed in ``reports/alpf/first_cut.md`` with the run that made them.
+The table gives the first cut on its schematic at the six corners of the specification, from ``signoff run signoff/alpf.toml`` at commit 28bd9f5 (the op and ac benches, read from the run logs). The supply current is measured at 3.3 V at every corner, and the tail drops at the corner's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 kHz (dB)
+     - Least gain, 100 Hz to 10 kHz (dB)
+     - Greatest gain (dB)
+     - -3 dB point (kHz)
+     - Supply current (uA)
+     - Tail source drop (V)
+     - Tail cascode drop (V)
+   * - tt
+     - 10.01
+     - 9.96
+     - 10.01
+     - 97.8
+     - 17.00
+     - 0.455
+     - 1.239
+   * - ss_cold
+     - 10.88
+     - 10.82
+     - 10.88
+     - 82.2
+     - 17.00
+     - 0.444
+     - 0.667
+   * - ff_hot
+     - 9.11
+     - 9.08
+     - 9.11
+     - 118.4
+     - 17.00
+     - 0.461
+     - 1.811
+   * - ff_hot_low
+     - 9.11
+     - 9.08
+     - 9.11
+     - 118.4
+     - 17.00
+     - 0.461
+     - 1.212
+   * - ss_hot_rc_low
+     - 9.00
+     - 8.97
+     - 9.00
+     - 118.4
+     - 17.00
+     - 0.460
+     - 1.015
+   * - ff_cold_rc_high
+     - 10.97
+     - 10.91
+     - 10.97
+     - 82.2
+     - 17.00
+     - 0.448
+     - 1.470
+
+The gain follows the resistor corner. R3, R4 and the degeneration move together, but the pair's 1/gm does not, so the gain is 10.9 dB with wcs resistors and 9.0 dB with bcs resistors. The midpoint of the spread is 9.97 dB.
