@@ -160,4 +160,4 @@ The table gives the first cut on its schematic at the six corners of the specifi
      - 0.448
      - 1.470
 
-The gain follows the resistor corner. R3, R4 and the degeneration move together, but the pair's 1/gm does not, so the gain is 10.9 dB with wcs resistors and 9.0 dB with bcs resistors. The midpoint of the spread is 9.97 dB.
+The corners pair cold with wcs resistors and hot with bcs resistors, and the gain falls with both the sheet resistance and the pair's gm/ID, so it is 10.9 dB at the cold corners and 9.0 dB at the hot ones. The midpoint of the spread is 9.97 dB.
