@@ -1,6 +1,8 @@
 """Own layout primitives of binsize, drawn with klayout.db."""
 
 import dataclasses
+import math
+import numbers
 
 import klayout.db as db
 
@@ -23,6 +25,29 @@ def um(value):
     if abs(units * DBU - value) > 1e-9 or units % 5:
         raise ValueError(f"{value} um is not on the 5 nm grid")
     return units
+
+
+def checked_size(value, what, minimum=0, grid=5):
+    """A length in um as database units, refused off the grid (nm) or under the minimum (nm)."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TypeError(f"{what} must be a number of um, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{what} must be a positive number of um, not {value!r}")
+    units = um(float(value))
+    if units % grid:
+        raise ValueError(f"{what} {value} um is not a multiple of {grid} nm")
+    if units < minimum:
+        raise ValueError(f"{what} {value} um is under the minimum of {minimum / 1000:g} um")
+    return units
+
+
+def checked_count(value, what):
+    """A positive whole number, refusing floats and booleans."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise TypeError(f"{what} must be a whole number, not {value!r}")
+    if value < 1:
+        raise ValueError(f"{what} must be at least 1, not {value}")
+    return int(value)
 
 
 def new_layout():

@@ -1,11 +1,8 @@
 """MIM capacitor (kit device cap_cmim) between Metal5 and TopMetal1."""
 
-import math
-import numbers
-
 import klayout.db as db
 
-from . import Primitive, box, layers, test_cell, um
+from . import Primitive, box, checked_size, layers, test_cell
 from .build import register
 
 # rule values in nm
@@ -20,17 +17,6 @@ TOPMETAL_OVER_VIA = 420  # TV1.d
 MIN_TOPMETAL = 1640  # TM1.a
 
 
-def _dimension(value, label):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise TypeError(f"cap_cmim {label} must be a number of um, not {value!r}")
-    if not math.isfinite(value):
-        raise ValueError(f"cap_cmim {label} must be finite, not {value}")
-    units = um(value)
-    if units < MIN_WIDTH:
-        raise ValueError(f"cap_cmim {label} = {value} um is under the minimum of {MIN_WIDTH / 1000} um")
-    return units
-
-
 def _plate(size):
     overhang = max(TOPMETAL_OVER_VIA - MIM_OVER_VIA, (MIN_TOPMETAL - size + 1) // 2)
     return -(-overhang // 5) * 5
@@ -42,8 +28,8 @@ def _vias(size):
 
 
 def cmim(layout, w, l, name=None):
-    width = _dimension(w, "w")
-    length = _dimension(l, "l")
+    width = checked_size(w, "cap_cmim w", MIN_WIDTH)
+    length = checked_size(l, "cap_cmim l", MIN_WIDTH)
     if width * length < MIN_AREA:
         raise ValueError(f"cap_cmim {w} x {l} um is under the minimum area of {MIN_AREA / 1e6} um2")
     if width * length > MAX_AREA:

@@ -1,11 +1,8 @@
 """Thick-oxide MOS transistors with their own body ring."""
 
-import math
-import numbers
-
 import klayout.db as db
 
-from . import DBU, Primitive, box, layers, test_cell, um
+from . import DBU, Primitive, box, checked_count, checked_size, layers, test_cell
 from .build import register
 
 # kit minimums of sg13_hv_pmos and sg13_hv_nmos, in um
@@ -36,37 +33,15 @@ CLEARANCE = 600
 TIE_PSD = 100
 
 
-def finger_width(value):
-    width = units(value, "finger width")
-    if width % 10:
-        raise ValueError(f"finger width {value} um is not a multiple of 10 nm")
-    return width
-
-
-def units(value, what):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise TypeError(f"{what} must be a number of um, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{what} must be a positive number of um, not {value!r}")
-    return um(float(value))
-
-
 def check(kind, w, l, fingers, name):
     if not isinstance(kind, str) or kind not in MIN_LENGTH:
         raise ValueError(f"kind must be pmos or nmos, not {kind!r}")
-    width = finger_width(w)
-    gate = units(l, "gate length")
-    if width < round(MIN_WIDTH[kind] / DBU):
-        raise ValueError(f"finger width {w} um is under the {MIN_WIDTH[kind]} um minimum of the hv {kind}")
-    if gate < round(MIN_LENGTH[kind] / DBU):
-        raise ValueError(f"gate length {l} um is under the {MIN_LENGTH[kind]} um minimum of the hv {kind}")
-    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral):
-        raise TypeError(f"fingers must be an integer, not {fingers!r}")
-    if fingers < 1:
-        raise ValueError(f"fingers must be at least 1, not {fingers}")
+    width = checked_size(w, f"hv {kind} finger width", round(MIN_WIDTH[kind] / DBU), 10)
+    gate = checked_size(l, f"hv {kind} gate length", round(MIN_LENGTH[kind] / DBU))
+    fingers = checked_count(fingers, "fingers")
     if name is not None and (not isinstance(name, str) or not name.strip()):
         raise ValueError(f"cell name must be a non-empty string, not {name!r}")
-    return width, gate, int(fingers)
+    return width, gate, fingers
 
 
 def contacts(low, high):

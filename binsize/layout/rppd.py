@@ -1,9 +1,6 @@
 """p+ poly resistor (kit device rppd), straight stripes joined in series by Metal1."""
 
-import math
-import numbers
-
-from . import Primitive, box, layers, test_cell, um
+from . import Primitive, box, checked_count, checked_size, layers, test_cell
 from .build import register
 
 # rule values in nm
@@ -24,19 +21,6 @@ PSD_ACTIV = 30  # pSD.c1
 HEAD = SALBLOCK_CONT + CONT + POLY_CONT
 
 
-def _dimension(value, label, minimum, grid):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise TypeError(f"rppd {label} must be a number of um, not {value!r}")
-    if not math.isfinite(value):
-        raise ValueError(f"rppd {label} must be finite, not {value}")
-    units = um(value)
-    if units % grid:
-        raise ValueError(f"rppd {label} = {value} um is not a multiple of {grid} nm")
-    if units < minimum:
-        raise ValueError(f"rppd {label} = {value} um is under the minimum of {minimum / 1000} um")
-    return units
-
-
 def _row(span, enclosure):
     count = (span - 2 * enclosure + CONT_SPACE) // (CONT + CONT_SPACE)
     return count, (span - count * (CONT + CONT_SPACE) + CONT_SPACE) // 10 * 5
@@ -51,12 +35,9 @@ def _contact_row(cell, left, right, bottom):
 
 
 def rppd(layout, w, l, segments=1, name=None):
-    width = _dimension(w, "w", MIN_WIDTH, 10)
-    length = _dimension(l, "l", MIN_LENGTH, 5)
-    if isinstance(segments, bool) or not isinstance(segments, numbers.Integral):
-        raise TypeError(f"rppd segments must be a whole number, not {segments!r}")
-    if segments < 1:
-        raise ValueError(f"rppd needs at least one segment, not {segments}")
+    width = checked_size(w, "rppd w", MIN_WIDTH, 10)
+    length = checked_size(l, "rppd l", MIN_LENGTH)
+    segments = checked_count(segments, "rppd segments")
 
     cell = layout.create_cell(layout.unique_cell_name(name or f"rppd_w{width}_l{length}_s{segments}"))
     pitch = width + POLY_SPACE
