@@ -21,13 +21,54 @@ def bench_copy(tmp_path, bench, stand_in):
     return folder / f"{bench}.sp"
 
 
-def test_ac_gain_on_divider(tmp_path):
-    values = ngspice.run(bench_copy(tmp_path, "ac", "divider_stage.spice"), ["gain_1k_db", "bw_hz"])
-    pole = 1 / (2 * math.pi * 750 * 1e-9)
-    hand = 20 * math.log10(0.25) + 10 * math.log10(1 / (1 + (1e3 / pole) ** 2))
-    assert values["gain_1k_db"] == pytest.approx(hand, abs=0.1)
-    assert values["gain_min_db"] < values["gain_max_db"]
-    assert values["bw_hz"] == pytest.approx(pole, rel=0.02)
+def parallel(*impedances):
+    return 1 / sum(1 / z for z in impedances)
+
+
+def divider_gain(f):
+    s = 2j * math.pi * f
+    return parallel(1e3, 1 / (s * (10e-9 + 1e-12))) / (3e3 + parallel(1e3, 1 / (s * (10e-9 + 1e-12))))
+
+
+def lead_gain(f):
+    s = 2j * math.pi * f
+    lower = parallel(1e3, 1 / (s * 10e-9))
+    divider = lower / (parallel(3e3, 1 / (s * 100e-9)) + lower)
+    return divider / (1 + s * 1e3 * (1e-9 + 1e-12))
+
+
+def hand_figures(gain):
+    """The ac bench's figures of a known transfer function, on the bench's own frequency grid."""
+    grid = [10 ** (2 + k / 20) for k in range(41)]
+    decibels = [20 * math.log10(abs(gain(f))) for f in grid]
+    at_1k = 20 * math.log10(abs(gain(1e3)))
+    low, high = 1e3, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if 20 * math.log10(abs(gain(middle))) > at_1k - 3 else (low, middle)
+    return {"gain_1k_db": at_1k, "gain_min_db": min(decibels), "gain_max_db": max(decibels), "bw_hz": low}
+
+
+# the divider falls and the lead network rises across the band, so the least and greatest gains
+# lie at opposite ends in the two cases
+@pytest.mark.parametrize("stand_in, gain", [("divider_stage.spice", divider_gain), ("lead_stage.spice", lead_gain)])
+def test_ac_figures_on_known_networks(tmp_path, stand_in, gain):
+    values = ngspice.run(bench_copy(tmp_path, "ac", stand_in), ["gain_1k_db", "gain_min_db", "gain_max_db", "bw_hz"])
+    hand = hand_figures(gain)
+    for name in ("gain_1k_db", "gain_min_db", "gain_max_db"):
+        assert values[name] == pytest.approx(hand[name], abs=0.1), name
+    assert values["bw_hz"] == pytest.approx(hand["bw_hz"], rel=0.02)
+
+
+def test_hand_cases_differ_in_both_orders():
+    hand = hand_figures(divider_gain)
+    assert hand["gain_max_db"] - hand["gain_min_db"] > 0.5
+    assert 20 * math.log10(abs(divider_gain(100))) == pytest.approx(hand["gain_max_db"])
+    assert hand["gain_1k_db"] == pytest.approx(20 * math.log10(0.25), abs=0.01)
+    lead = hand_figures(lead_gain)
+    assert lead["gain_max_db"] - lead["gain_min_db"] > 3
+    assert 20 * math.log10(abs(lead_gain(100))) == pytest.approx(lead["gain_min_db"])
+    assert 20 * math.log10(abs(lead_gain(1e4))) == pytest.approx(lead["gain_max_db"])
 
 
 def test_idd_on_resistor_load(tmp_path):
