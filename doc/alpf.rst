@@ -1,7 +1,7 @@
 alpf: active low-pass input stage
 =================================
 
-The alpf stage amplifies the differential signal of a MEMS microphone by about 10 dB and sets the first pole of the readout, ahead of the V-I stage of a VCO-based delta-sigma modulator ("A Compact MEMS Microphone Digital Readout System Using LDO and PPA-Less VCO-Based Delta-Sigma Modulation Technique", section 3.1). This page describes the first cut, whose sizes come from a hand calculation at the planned operating point. The sizer replaces these sizes later.
+The alpf stage amplifies the differential signal of a MEMS microphone by about 10 dB and sets the first pole of the readout, ahead of the V-I stage of a VCO-based delta-sigma modulator ("A Compact MEMS Microphone Digital Readout System Using LDO and PPA-Less VCO-Based Delta-Sigma Modulation Technique", section 3.1). This page describes the first cut, whose sizes come from a hand calculation at the planned operating point. The sizer replaces these sizes later. The hand gain and pole are compared with the ac bench at tt in the tests (within 0.2 dB and 5%).
 
 Circuit
 -------
@@ -85,15 +85,15 @@ Operating point and hand calculation
 
 The supply current is 1 uA in the reference, 2 x 4 uA in the followers and 8 uA in the tail, 17 uA in all against the row of 20 uA.
 
-A single 400/1.5 um follower at 4 uA has gm/ID of about 23 /V, and a 200/2 um pair device at 4 uA about 20 /V, both read from ngspice operating points at tt. The follower gain A_sf is 0.99 with the bulk on the source. With gm5 = 80 uS and Rs = 20 kohm the degeneration is D = 1 + gm5 Rs = 2.6, and the differential gain is
+The operating-point figures below come from ``blocks/alpf/benches/devices.sp``, run at tt on the first-cut schematic. A 400/1.5 um follower at 4 uA has gm/ID of 22.8 /V, and a 200/2 um pair device at 4 uA has gm/ID of 19.8 /V (gm5 = 79 uS). The follower gain A_sf is 0.999 with the bulk on the source. With gm5 = 80 uS and Rs = 20 kohm the degeneration is D = 1 + gm5 Rs = 2.6, and the differential gain is
 
    A = A_sf gm5 RL / D
 
-so a gain of 10 dB (3.16) needs RL = 3.16 x 2.6 / (0.99 x 80 uS) = 104 kohm. The resistors are drawn from the sheet resistance of rppd, 260 ohm/sq, so R = 260 ohm x l/w. The outputs sit at 4 uA x 104 kohm = 0.42 V above VSS.
+so a gain of 10 dB (3.16) needs RL = 3.16 x 2.6 / (0.999 x 80 uS) = 103 kohm, drawn as 104 kohm. The resistors are drawn from the sheet resistance of rppd, 260 ohm/sq, so R = 260 ohm x l/w. The outputs sit at 4 uA x 104 kohm = 0.42 V above VSS, and the same run gives 0.41 V.
 
-C1 sees the two loads in series, so the differential pole is 1/(2 pi RL (2 CL + Cload)) with the bench's 1 pF load on each output. For a pole near 100 kHz, CL is 7.35 pF, which is 70 x 70 um of MIM at 1.5 fF/um2, and the pole lands at 97 kHz.
+C1 sees the two loads in series, so the differential pole is 1/(2 pi RL (2 CL + Cload)) with the bench's 1 pF load on each output. For a pole near 100 kHz, CL is 7.35 pF, which is 70 x 70 um of MIM at 1.5 fF/um2, and the pole lands at 97.5 kHz by this expression.
 
-In the reference branch the drop across the mirror devices is VSG(MR) - VSG(MRC) + ibias R5. With about 1.09 V on MR (4/10 um at 1 uA), about 0.93 V on MRC with its body at VDD and 0.3 V on R5, the mirror devices keep 0.45 V against a VDSAT of 0.30 V. At ss_cold with vin_dc = 0.3 V the tail node sits near 1.9 V, so the tail cascode keeps about 0.67 V at 3.0 V.
+In the reference branch the drop across the mirror devices is VSG(MR) - VSG(MRC) + ibias R5. The same run gives 1.086 V on MR (4/10 um at 1 uA), 0.925 V on MRC with its body at VDD and 0.293 V on R5, so the mirror devices keep 0.454 V. The run gives VDSAT of the tail mirror device as 0.297 V. At ss_cold with vin_dc = 0.3 V and 3.0 V the tail cascode keeps 0.667 V (table below).
 
 Measured figures
 ----------------

@@ -84,7 +84,7 @@ Cases of the second review
      - Fix
      - Covered by
    * - 12
-     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias, the tail cascode keeps 12 mV at tt and 4 mV at ss_cold, and the follower cascodes 42 mV at ss_cold. The tail current holds at 8 uA, because the mirror device alone is still saturated. In an ac run with 1 V on VDD and the inputs at rest, the sum of the supply-to-output gains at 1 kHz rises from -68 dB to -51 dB at ss_cold.
+     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias (``tests/cases/two_diode_bias.patch`` applied, ``signoff run signoff/alpf.toml --only spec,goals`` at commit 118881a), the tail cascode keeps 12 mV at tt, 4.1 mV at ss_cold and under 0.1 V at five of the six corners. The tail mirror device then takes the whole drop (1.1 V to 2.0 V), and the supply current stays at 17.0 uA at every corner of the same run, so the tail current holds. What this costs in supply rejection is not measured yet (psrr bench, benches).
      - binding rows (PSRR, headroom)
      - A low-voltage cascode in the reference branch. The reference device's gate sits on its cascode's drain, and an rppd of 300 kohm sets the cascode gates 0.3 V lower, so the mirror devices keep about 0.45 V.
-     - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by ``tests/cases/two_diode_bias.patch``, ``signoff run signoff/alpf.toml --only spec,goals`` fails the cascode goal at 4.1 mV (ss_cold).
+     - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by the patch, the same run fails the cascode goal at 4.1 mV (ss_cold).

@@ -84,3 +84,10 @@ def test_terminals_on_metal1(kind):
     for terminal, (layer, shape) in primitive.terminals.items():
         assert layer == layers.METAL1, terminal
         assert not shape.empty() and (db.Region(shape) - metal).is_empty(), terminal
+
+
+def test_equal_devices_get_cells_of_their_own():
+    layout = new_layout()
+    first = hv_mos(layout, "pmos", 5, 1, 2)
+    second = hv_mos(layout, "pmos", 5, 1, 2)
+    assert first.cell.name != second.cell.name

@@ -70,5 +70,6 @@ def test_cell(layout, name, primitive, ports):
     for terminal, port in ports.items():
         metal, shape = primitive.terminals[terminal]
         top.shapes(layout.layer(*layers.LABEL[metal])).insert(db.Text(port, shape.center().x, shape.center().y))
-        top.shapes(layout.layer(*layers.PIN[metal])).insert(shape) if metal in layers.PIN else None
+        if metal in layers.PIN:
+            top.shapes(layout.layer(*layers.PIN[metal])).insert(shape)
     return top

@@ -39,6 +39,8 @@ def write(name, folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        raise SystemExit("usage: python -m binsize.layout.build FOLDER [CELL ...]")
     folder, names = argv[0], argv[1:]
     load()
     for name in names or sorted(BUILDERS):

@@ -63,8 +63,7 @@ def ring(cell, layer, inner, width):
 
 def hv_mos(layout, kind, w, l, fingers, name=None):
     width, gate, fingers = check(kind, w, l, fingers, name)
-    name = name or f"hv{kind}_w{width}_l{gate}_f{fingers}"
-    cell = layout.create_cell(name)
+    cell = layout.create_cell(layout.unique_cell_name(name or f"hv{kind}_w{width}_l{gate}_f{fingers}"))
 
     def cut(left, bottom):
         box(cell, layers.CONT, left, bottom, left + CONT, bottom + CONT)

@@ -1,0 +1,28 @@
+alpf first-cut device operating points at tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3
+.include ../alpf.spice
+.include stage.inc
+
+.control
+set num_threads=1
+op
+
+* gm/ID of a follower and a pair device
+let follower_gm_id = @n.xdut.xm1.nsg13_hv_pmos[gm] / abs(@n.xdut.xm1.nsg13_hv_pmos[ids])
+let pair_gm_us = @n.xdut.xm5.nsg13_hv_pmos[gm] * 1e6
+let pair_gm_id = @n.xdut.xm5.nsg13_hv_pmos[gm] / abs(@n.xdut.xm5.nsg13_hv_pmos[ids])
+let follower_gain = @n.xdut.xm1.nsg13_hv_pmos[gm] / (@n.xdut.xm1.nsg13_hv_pmos[gm] + @n.xdut.xm1.nsg13_hv_pmos[gds] + @n.xdut.xm3c.nsg13_hv_pmos[gds])
+print follower_gm_id pair_gm_us pair_gm_id follower_gain
+
+* reference branch and output level
+let vsg_reference_v = v(vdd) - v(xdut.pg)
+let vsg_cascode_v = v(xdut.nr) - v(ibias)
+let bias_drop_v = v(xdut.pg) - v(ibias)
+let output_v = v(outp)
+let mirror_vdsat_v = @n.xdut.xm7.nsg13_hv_pmos[vdss]
+print vsg_reference_v vsg_cascode_v bias_drop_v output_v mirror_vdsat_v
+.endc
+.end
