@@ -10,8 +10,13 @@ import subprocess
 KIT = "ihp-sg13g2"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 PROBLEM = re.compile(r"(?i)^\s*(error\b.*|.*\berror:.*|.*\bfailed!?\s*$|warning from checkvalid.*|.*can't find model.*"
                      r"|.*simulation interrupted.*|.*timestep too small.*|.*singular matrix.*|.*no convergence.*)")
+
+# one thread, because OSDI models otherwise start a thread per core in every run; the iteration
+# limits are ngspice's defaults, written out so that every run is bounded by counts
+LIMITS = "set num_threads=1\noption itl1=100 itl2=50 itl4=10\n"
 
 
 class SimulationError(RuntimeError):
@@ -30,33 +35,45 @@ def kit_folder(kit=KIT):
 
 
 def prepare(folder, kit=KIT):
-    """Copy the kit's .spiceinit into a run folder and return the environment for ngspice."""
+    """Copy the kit's .spiceinit with one thread and the iteration limits into a run folder.
+
+    Returns the environment for ngspice.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_folder(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    init = (kit_folder(kit) / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\n" + LIMITS)
     return dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
 
 
-def parse(text):
-    """Every 'name = number' line of a run, the last value of each name winning."""
+def parse(text, source="output"):
+    """Every 'name = number' line of a run, the last value of each name winning.
+
+    A line of the same shape whose value is not a number (nan, inf, a word) raises SimulationError.
+    """
     found = {}
     for line in text.splitlines():
         match = VALUE.match(line)
         if match:
             found[match[1].lower()] = float(match[2])
+        elif ASSIGNMENT.match(line):
+            raise SimulationError(f"{source}: unparsed line: {line.strip()}")
     return found
 
 
-def run(deck, figures=(), kit=KIT):
-    """Run a deck in batch in its own folder and return its printed figures.
+def execute(deck, kit=KIT):
+    """Run a deck in batch in its own folder and return what ngspice printed on stdout.
 
-    Any ngspice error, failed measure, non-zero exit or missing or non-finite figure raises
-    SimulationError with the deck's name and the first line that went wrong.
+    Any ngspice error or non-zero exit raises SimulationError with the deck's name and the first
+    line that went wrong. The whole output is kept beside the deck as NAME.out.
     """
     deck = pathlib.Path(deck)
     if not deck.is_file():
         raise SimulationError(f"{deck}: no such deck")
-    environment = prepare(deck.parent, kit)
+    try:
+        environment = prepare(deck.parent, kit)
+    except SimulationError as error:
+        raise SimulationError(f"{deck.name}: {error}") from None
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
                           capture_output=True, text=True)
     text = done.stdout + "\n" + done.stderr
@@ -66,10 +83,25 @@ def run(deck, figures=(), kit=KIT):
         raise SimulationError(f"{deck.name}: {problems[0]}")
     if done.returncode:
         raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}")
-    values = parse(done.stdout)
+    return done.stdout
+
+
+def run(deck, figures=(), kit=KIT):
+    """Run a deck and return its printed figures; a missing or non-finite figure raises SimulationError."""
+    deck = pathlib.Path(deck)
+    values = parse(execute(deck, kit), deck.name)
     for name in figures:
         if name not in values:
             raise SimulationError(f"{deck.name}: no figure {name} was printed")
         if not math.isfinite(values[name]):
             raise SimulationError(f"{deck.name}: {name} is {values[name]}")
     return values
+
+
+def version():
+    """The first line that ngspice prints of its version."""
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if "ngspice" in line:
+            return line.strip("* ").strip()
+    raise SimulationError("ngspice -v printed no version")
