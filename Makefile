@@ -1,8 +1,9 @@
 PYTHON ?= python3
+JOBS ?= 8
 PRIMITIVES := prim_hvpmos prim_hvnmos prim_rppd prim_cmim
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 
-.PHONY: all layout test pytest signoff lock clean
+.PHONY: all layout test pytest signoff tables figures lock clean
 
 all: layout
 
@@ -18,6 +19,13 @@ pytest:
 
 signoff: all
 	signoff run signoff/alpf.toml
+
+# the whole characterisation (reports/characterisation.md); not part of all or test
+tables:
+	$(PYTHON) -m binsize.cli characterise -j $(JOBS)
+
+figures:
+	$(PYTHON) -m binsize.figures --tables data/gmid --out doc/figures
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ ./

@@ -1,0 +1,273 @@
+"""Lookup in the gm/ID tables, by gm/ID or by VGS."""
+
+import functools
+import json
+import pathlib
+import zipfile
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import tables
+
+DATA = pathlib.Path(__file__).resolve().parents[1] / "data" / "gmid"
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb",
+              "sid_1hz", "sid_1khz", "sid_1mhz", "sid_op", "sfl_op", "thermal", "flicker")
+STORED = QUANTITIES + ("vn2_float",)
+TEXTS = ("device", "corner", "process", "kit", "kit_version", "ngspice_version", "command", "units", "floors")
+SCALARS = ("temperature", "width_um", "minimum_id", "flicker_exponent")
+AXES = ("l", "vsb", "vds")
+
+# a point this close to a node (V, or in ln L) is on it; the axes are stored in float32
+NODE = 1e-6
+
+# gm/ID is first found on this VGS step at each node, then solved between two steps
+SOLVE_STEP = 0.005
+
+
+class TableError(RuntimeError):
+    pass
+
+
+class RangeError(ValueError):
+    pass
+
+
+class Table:
+    """One device at one corner. Quantities are per um of width unless an ID is given."""
+
+    def __init__(self, path, device=None, corner=None):
+        self.path = pathlib.Path(path)
+        if not self.path.is_file():
+            raise TableError(f"{self.path}: no such table")
+        try:
+            with np.load(self.path, allow_pickle=False) as archive:
+                data = {name: archive[name] for name in archive.files}
+        except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+            raise TableError(f"{self.path}: not a readable table ({error})") from None
+        self._check(data)
+        if device is not None and self.device != device:
+            raise TableError(f"{self.path}: holds {self.device}, not {device}")
+        if corner is not None and self.corner != corner:
+            raise TableError(f"{self.path}: holds corner {self.corner}, not {corner}")
+        self.meta = {name: str(data[name]) for name in TEXTS}
+        self.axes = {name: data[name].astype(np.float64) for name in AXES}
+        self.minimum_id = float(data["minimum_id"])
+        self.exponent = float(data["flicker_exponent"])
+        self.nodes, self.values = {}, {}
+        for name in STORED:
+            values = data[name].astype(np.float64)
+            if name in self.floors:
+                values = tables.forward(values, self.floors[name])
+            self.nodes[name] = data[f"vgs_{name}"].astype(np.float64)
+            self.values[name] = values
+        self.vgs_range = (float(self.nodes["id"][0]), float(self.nodes["id"][-1]))
+
+    def _check(self, data):
+        missing = [name for name in TEXTS + SCALARS + AXES + STORED if name not in data]
+        missing += [f"vgs_{name}" for name in STORED if f"vgs_{name}" not in data]
+        if missing:
+            raise TableError(f"{self.path}: missing {', '.join(missing)}")
+        self.device = str(data["device"])
+        self.corner = str(data["corner"])
+        self.temperature = float(data["temperature"])
+        self.width = float(data["width_um"])
+        try:
+            self.units = json.loads(str(data["units"]))
+            self.floors = json.loads(str(data["floors"]))
+        except json.JSONDecodeError as error:
+            raise TableError(f"{self.path}: unreadable units or floors ({error})") from None
+        shape = tuple(data[name].size for name in AXES)
+        for name in AXES + tuple(f"vgs_{name}" for name in STORED):
+            axis = data[name]
+            if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
+                raise TableError(f"{self.path}: axis {name} is not rising with at least 2 points")
+        for name in STORED:
+            values = data[name]
+            if values.dtype != np.float32:
+                raise TableError(f"{self.path}: {name} is {values.dtype}, not float32")
+            expected = shape + (data[f"vgs_{name}"].size,)
+            if values.shape != expected:
+                raise TableError(f"{self.path}: {name} has shape {values.shape}, its axes give {expected}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{self.path}: {name} holds a value that is not finite")
+            if name not in self.units:
+                raise TableError(f"{self.path}: {name} has no unit")
+        for name, value in self.floors.items():
+            if name not in STORED or not value > 0:
+                raise TableError(f"{self.path}: bad floor {name} = {value}")
+
+    def _where(self):
+        return f"{self.device} {self.corner}"
+
+    def _bounds(self, l, vsb, vds):
+        for axis, value in zip(AXES, (l, vsb, vds)):
+            low, high = self.axes[axis][0], self.axes[axis][-1]
+            slack = NODE * (high if axis == "l" else 1.0)
+            if not low - slack <= value <= high + slack:
+                unit = self.units[axis]
+                raise RangeError(f"{self._where()}: {axis.upper()} = {value:g} {unit} is outside "
+                                 f"{low:g} to {high:g} {unit}")
+
+    def stencil(self, l, vsb, vds):
+        """Per axis, the grid nodes that the interpolation at a point reads, and the point.
+
+        Across L (in ln L), VSB and VDS the interpolation is PCHIP, which reads two nodes on
+        each side of the point.
+        """
+        self._bounds(l, vsb, vds)
+        found = []
+        for axis, value in zip(AXES, (l, vsb, vds)):
+            nodes = self.axes[axis]
+            if axis == "l":
+                nodes, value = np.log(nodes), float(np.log(value))
+            upper = min(max(int(np.searchsorted(nodes, value)), 1), nodes.size - 1)
+            if abs(nodes[upper - 1] - value) <= NODE:
+                indices = [upper - 1]
+            elif abs(nodes[upper] - value) <= NODE:
+                indices = [upper]
+            else:
+                indices = list(range(max(upper - 2, 0), min(upper + 2, nodes.size)))
+            found.append((indices, nodes[indices], value))
+        return found
+
+    @staticmethod
+    def _reduce(values, stencil):
+        """Node values over (L, VSB, VDS, quantity) interpolated down to the point, VDS first."""
+        for indices, nodes, value in stencil[::-1]:
+            if len(indices) == 1:
+                values = values[..., 0, :]
+            else:
+                values = tables.along(nodes, np.moveaxis(values, -2, -1))(value)
+        return values
+
+    @functools.lru_cache(maxsize=8192)
+    def node_curve(self, name, node):
+        """One quantity along VGS at a grid node of L, VSB and VDS, in the interpolation domain."""
+        return tables.along(self.nodes[name], self.values[name][node])
+
+    def _physical(self, name, values):
+        return tables.inverse(values, self.floors[name]) if name in self.floors else values
+
+    def _finish(self, found):
+        """Back from the interpolation domain, with gm/ID and the table's flicker exponent."""
+        for name in QUANTITIES:
+            found[name] = float(self._physical(name, found[name]))
+        found["flicker_exponent"] = self.exponent
+        found["gm_id"] = found["gm"] / found["id"]
+        return found
+
+    def at(self, l, vsb, vds, vgs, name=None):
+        """Every quantity per um of width at one bias, or the one named.
+
+        VSB must be a table node: at a fixed VGS the body effect moves the inversion level
+        between the VSB nodes, and the current off them misses by several percent in weak and
+        moderate inversion (test_fixed_vgs_across_vsb_misses). by_gm_id interpolates across VSB
+        at a constant gm/ID instead.
+        """
+        stencil = self.stencil(l, vsb, vds)
+        if len(stencil[1][0]) != 1:
+            raise RangeError(f"{self._where()}: VSB = {vsb:g} V is not a table node "
+                             f"({', '.join(f'{node:g}' for node in self.axes['vsb'])} V); look up by gm/ID")
+        names = (name,) if name else QUANTITIES
+        for each in names:
+            nodes = self.nodes[each]
+            if not nodes[0] - NODE <= vgs <= nodes[-1] + NODE:
+                raise RangeError(f"{self._where()}: VGS = {vgs:g} V is outside {nodes[0]:g} to {nodes[-1]:g} V")
+        values = np.empty(tuple(len(indices) for indices, _, _ in stencil) + (len(names),))
+        for position in np.ndindex(values.shape[:-1]):
+            node = tuple(stencil[axis][0][index] for axis, index in enumerate(position))
+            values[position] = [float(self.node_curve(each, node)(vgs)) for each in names]
+        reduced = self._reduce(values, stencil)
+        if name:
+            return float(self._physical(name, reduced[0]))
+        found = dict(zip(names, (float(value) for value in reduced)))
+        found["vgs"] = float(vgs)
+        found = self._finish(found)
+        if found["id"] < self.minimum_id:
+            raise RangeError(f"{self._where()}: ID/W = {found['id']:.3g} A/um at VGS = {vgs:g} V is below "
+                             f"{self.minimum_id:g} A/um, where the table holds no tolerance")
+        return found
+
+    def floating_noise(self, l, vsb, vds, vgs):
+        """Input-referred noise from 100 Hz to 10 kHz with the gate fed through the sensor (V2).
+
+        At the table's width, with the source on an ideal current source and the bulk on the source.
+        """
+        return self.at(l, vsb, vds, vgs, name="vn2_float")
+
+    @functools.lru_cache(maxsize=8192)
+    def node_range(self, node):
+        """VGS and gm/ID from the peak of gm/ID up, where the device conducts, at a grid node."""
+        count = int(round((self.vgs_range[1] - self.vgs_range[0]) / SOLVE_STEP)) + 1
+        grid = np.linspace(*self.vgs_range, count)
+        current = self._physical("id", self.node_curve("id", node)(grid))
+        ratio = self._physical("gm", self.node_curve("gm", node)(grid)) / current
+        conducting = np.flatnonzero(current >= self.minimum_id)
+        if conducting.size < 2:
+            return grid[:0], ratio[:0]
+        start = conducting[np.argmax(ratio[conducting])]
+        return grid[start:], ratio[start:]
+
+    def gm_id_range(self, l, vsb, vds):
+        """Lowest and highest gm/ID that every node read at the point reaches above its peak."""
+        stencil = self.stencil(l, vsb, vds)
+        ranges = [self.node_range((i, j, k))[1]
+                  for i in stencil[0][0] for j in stencil[1][0] for k in stencil[2][0]]
+        if any(ratio.size < 2 for ratio in ranges):
+            raise RangeError(f"{self._where()}: no conducting point at L = {l:g} um, "
+                             f"VSB = {vsb:g} V, VDS = {vds:g} V")
+        return max(ratio.min() for ratio in ranges), min(ratio[0] for ratio in ranges)
+
+    def _solve(self, node, gm_id):
+        """The lowest VGS above the peak at which gm/ID falls to the value.
+
+        On the weak-inversion plateau gm/ID may rise again by a fraction of a percent between
+        table points, so the first crossing is taken rather than a monotonic branch.
+        """
+        grid, ratio = self.node_range(node)
+        index = int(np.argmax(ratio <= gm_id))
+        if ratio[index] == gm_id or index == 0:
+            return float(grid[index])
+        current, transconductance = self.node_curve("id", node), self.node_curve("gm", node)
+
+        def error(value):
+            return self._physical("gm", transconductance(value)) / self._physical("id", current(value)) - gm_id
+        return brentq(error, grid[index - 1], grid[index], xtol=1e-9)
+
+    def by_gm_id(self, gm_id, l, vds, vsb=0.0, id=None):
+        """Every quantity at a given gm/ID, per um of width or, with id (A), for W = ID/(ID/W) in um.
+
+        VGS is solved at each grid node that the interpolation reads, and the nodes' quantities
+        are interpolated at that constant gm/ID, so that the body effect does not move the
+        inversion level between the VSB nodes.
+        """
+        low, high = self.gm_id_range(l, vsb, vds)
+        if not low <= gm_id <= high:
+            raise RangeError(f"{self._where()}: gm/ID = {gm_id:g} S/A is outside {low:.3g} to {high:.3g} S/A "
+                             f"at L = {l:g} um, VSB = {vsb:g} V, VDS = {vds:g} V")
+        stencil = self.stencil(l, vsb, vds)
+        names = QUANTITIES + ("vgs",)
+        values = np.empty(tuple(len(indices) for indices, _, _ in stencil) + (len(names),))
+        for position in np.ndindex(values.shape[:-1]):
+            node = tuple(stencil[axis][0][index] for axis, index in enumerate(position))
+            vgs = self._solve(node, gm_id)
+            values[position] = [float(self.node_curve(name, node)(vgs)) for name in QUANTITIES] + [vgs]
+        found = self._finish(dict(zip(names, (float(value) for value in self._reduce(values, stencil)))))
+        if id is None:
+            return found
+        if not id > 0:
+            raise RangeError(f"{self._where()}: ID = {id:g} A must be positive")
+        width = id / found["id"]
+        scaled = {name: value * width if self.units.get(name, "").endswith("/um") else value
+                  for name, value in found.items()}
+        scaled["w"] = width
+        return scaled
+
+
+@functools.lru_cache(maxsize=None)
+def load(device, corner, folder=None):
+    """The table of one device at one corner, from data/gmid unless a folder is given."""
+    folder = pathlib.Path(folder) if folder else DATA
+    return Table(folder / f"{device}_{corner}.npz", device=device, corner=corner)
