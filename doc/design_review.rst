@@ -24,7 +24,7 @@ Findings of the first review
      - Follower driven from the 2 pF sensor. Its own noise is raised by (Cm + Cgd + Cgs + Cgb)/(Cm + Cgd), because the floating gate follows the source.
      - binding row (noise)
      - The model carries the capacitive factor, characterisation adds floating-gate runs, and the budget starts from a short, wide follower.
-     - Open: floating-gate run against the model (characterisation), noise bench at every corner (benches).
+     - ``test_follower_floating_gate_noise_against_capacitive_factor``: a 400/1.5 um follower at 4 uA from the sensor in ngspice against the ideal-gate noise from the tables times the factor, with capacitances from the tables. The tables hold floating-gate runs at 10 um. Open: noise bench at every corner (benches), the model's follower term at two sizes (model).
    * - 3
      - Noise power rises by about 25% from 27 C to 85 C, more than the margin of the noise budget.
      - binding row (noise)
@@ -34,7 +34,7 @@ Findings of the first review
      - Per-device noise terms of a follower exceed its total in the stage, which looked like an OSDI noise fault. The excess is the capacitive factor of case 2, and PSP's drain and gate noise are correlated.
      - prediction check
      - Only noise totals are used. ``.noise`` is compared with the op-point sid and sfl with the gate on an ideal source.
-     - Open: characterisation test at one bias point (characterisation).
+     - ``test_noise_against_operating_point``: thermal and flicker densities fitted to the ``.noise`` values against PSP's sid and sfl at one bias point, within 5%.
    * - 5
      - Cascode gates biased from a branch to VSS put the whole supply ripple across the tail device and limit PSRR to about 45 dB.
      - binding row (PSRR)
@@ -88,3 +88,38 @@ Cases of the second review
      - binding rows (PSRR, headroom)
      - A low-voltage cascode in the reference branch. The reference device's gate sits on its cascode's drain, and an rppd of 300 kohm sets the cascode gates 0.3 V lower, so the mirror devices keep about 0.45 V.
      - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by the patch, the same run fails the cascode goal at 4.1 mV (ss_cold).
+
+Cases found in characterisation
+-------------------------------
+
+The sweeps of the characterisation and a second simulation of points between the grid nodes found the cases below in the design of the tables and their lookup.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The thermal density taken as the ``.noise`` value at 1 MHz. Where the flicker corner approaches 1 MHz, that value carries the flicker tail, and in a long device in weak inversion, whose fT can be as low as 18 kHz, the noise rises above fT (63% over the thermal density at 1 MHz for a 20 um hv PMOS). At tt the 1 MHz value is at least 1.71 (PMOS) or 3.08 (NMOS) times PSP's thermal density at a tenth of the conducting points.
+     - binding row (noise), prediction check
+     - The thermal density and the flicker density at 1 Hz are fitted to the ``.noise`` values of every decade from 1 Hz to 1 MHz with a rise term in f^2, and stored.
+     - ``test_one_megahertz_value_is_not_the_thermal_density``, ``test_noise_against_operating_point``
+   * - 19
+     - A flicker exponent of 1. The kit's hv PMOS has an exponent of 1.152 (EFO in the model parameters), so flicker noise extrapolated from 1 Hz with an exponent of 1 is 2.9 times too high at 1 kHz and 4.1 times at 10 kHz.
+     - binding row (noise)
+     - The exponent of each table is the median of the exact solutions from the values at 1 Hz, 1 kHz and 1 MHz, because PSP103 has one exponent per model.
+     - ``test_noise_split_of_a_known_spectrum``, ``test_noise_fit_of_a_known_spectrum``, ``test_noise_against_operating_point`` (1.152 for the hv PMOS table)
+   * - 20
+     - Interpolation at a constant VGS across the VSB nodes, which are 0.4 V apart. The body effect moves the inversion level between the nodes, and the current off them misses by 5% to 14% with PCHIP.
+     - prediction check, sizer
+     - The lookup by gm/ID solves VGS at every node it reads and interpolates at that constant gm/ID. The lookup at a given VGS takes VSB on a node only.
+     - ``test_lookup_between_grid_points_against_ngspice``, ``test_fixed_vgs_across_vsb_misses``
+   * - 21
+     - gds between the VDS nodes 2.5 V and 3.3 V, where it rises steeply, is 12% to 16% off ngspice, and ID/W of a 15 um hv PMOS at gm/ID of 24, near the weak-inversion plateau, is 3.5% off.
+     - sizer (headroom and output resistance at the top of the VDS range)
+     - None yet. Both are listed misses in ``signoff/pending``. A VDS node near 2.9 V would mend the first at an eighth more table size.
+     - ``test_lookup_between_grid_points_against_ngspice`` (cases ``lookup_pmos_vds_2v9``, ``lookup_nmos_vds_2v9``, ``lookup_pmos_plateau``)

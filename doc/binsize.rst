@@ -1,0 +1,63 @@
+binsize manual
+==============
+
+binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices and the lookup in its tables. The tables themselves are described in ``data/gmid/README.md``.
+
+Characterisation
+----------------
+
+``binsize characterise`` runs batch ngspice on both devices and writes one table per device and corner into ``data/gmid``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--device``
+     - both
+     - sg13_hv_nmos or sg13_hv_pmos, repeatable
+   * - ``--corner``
+     - all five
+     - tt (27 C), ss_cold (-40 C), ss_hot (85 C), ff_cold (-40 C), ff_hot (85 C), repeatable
+   * - ``--length``
+     - the L axis
+     - one length in um, repeatable
+   * - ``-j``
+     - the core count
+     - ngspice runs at a time
+   * - ``--runs``
+     - ``build/characterise``
+     - folder of the run folders
+   * - ``--out``
+     - ``data/gmid``
+     - folder of the tables
+
+Each device, length and corner is one run with two decks in their own folders, each with the kit's ``.spiceinit``, one thread and ngspice's iteration limits. The sweep deck holds three copies of the device at the same bias, each with its own sources, and drives the gate, the drain or the bulk of one copy with an AC source. A ``.control`` loop steps VSB, VDS and VGS, runs one AC point at 1 MHz and a ``.noise`` run from 1 Hz to 1 MHz, and stores the operating point of the first copy, the gate currents of all three (Cgg, Cgd, Cgb) and the drain current noise of the first copy at every decade. That noise is read as the voltage of a current-controlled voltage source on the drain current, because a voltage source on the output node gives zero noise. The floating-gate deck feeds the gate through 2 pF and a noiseless 1 Tohm, holds the source on a 1e15 H inductor (a short at DC and an open in the band), ties the bulk to the source through the VSB source, and stores the input-referred noise from 100 Hz to 10 kHz.
+
+Tables are written only after every run has finished, each through a temporary file that is renamed, so a failed run leaves no table. An ngspice error, a value that is not a number or a missing vector stops the command with the run's name and the first line that went wrong. ``make tables`` runs the whole characterisation. Its time on this machine is in ``reports/characterisation.md``.
+
+Lookup
+------
+
+``binsize.lookup.load(device, corner)`` returns the table of one device at one corner. Quantities are per um of width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Returns
+   * - ``by_gm_id(gm_id, l, vds, vsb=0, id=None)``
+     - every quantity at the given gm/ID, with ``vgs``; with ``id`` (A) every per-um quantity is scaled by W = ID/(ID/W), and ``w`` (um) is added
+   * - ``at(l, vsb, vds, vgs, name=None)``
+     - every quantity at a given VGS, or the one named; VSB must be a table node
+   * - ``gm_id_range(l, vsb, vds)``
+     - the lowest and highest gm/ID that ``by_gm_id`` accepts there
+   * - ``floating_noise(l, vsb, vds, vgs)``
+     - the stored floating-gate noise (V2) at the table's width
+
+Besides the stored quantities, the lookup returns ``gm_id`` and the table's ``flicker_exponent``. ``thermal`` (the thermal drain current density) and ``flicker`` (the flicker density at 1 Hz) are stored quantities, fitted at characterisation to the ``.noise`` values of every decade from 1 Hz to 1 MHz as thermal + flicker/f^exponent + rise f^2. The exponent of a table is the median over its points of the exact solution from the values at 1 Hz, 1 kHz and 1 MHz (1.152 for the hv PMOS, whose model has EF = 1.152, and 1.0 for the hv NMOS). The 1 MHz value alone is not the thermal density. It carries the flicker tail where the flicker corner is high, and the noise that rises above fT in a long device in weak inversion. At tt a tenth of the conducting points have a 1 MHz value at least 1.71 (PMOS) or 3.08 (NMOS) times PSP's own thermal density, while the fitted density is within 5% of it at nine points in ten and within 18% at every point (``test_one_megahertz_value_is_not_the_thermal_density``).
+
+Along VGS the interpolation is PCHIP on the stored points, in a logarithmic domain for every quantity that spans decades. Across L (in ln L), VSB and VDS it is PCHIP on the two nodes at each side of the point. ``by_gm_id`` solves VGS at every node that it reads, at the lowest VGS above the peak of gm/ID where gm/ID falls to the value, and interpolates the nodes' quantities at that constant gm/ID. At a constant VGS the body effect moves the inversion level between the VSB nodes, which are 0.4 V apart, and the current off the nodes then misses by 5% to 14% in weak and moderate inversion (``test_fixed_vgs_across_vsb_misses``), so ``at`` takes VSB on a node only. The measured accuracy against ngspice is in ``reports/characterisation.md``.
+
+A request outside the table raises ``RangeError`` with the axis and its range, and so does a point where ID/W is below 1e-11 A/um. A missing, garbled or damaged archive, or one of another device or corner than asked for, raises ``TableError``.

@@ -11,19 +11,21 @@ make
 make test
 ```
 
-`make` builds every netlist and layout from source into `build/`. `make test` runs the tests and then `signoff run signoff/alpf.toml`.
+`make` builds every netlist and layout from source into `build/`. `make test` runs the tests and then `signoff run signoff/alpf.toml`. The gm/ID tables in `data/gmid` are generated files, remade by `make tables` (`binsize characterise`) in a few minutes on 8 cores and not in CI. `make figures` draws the device plots in `doc/figures` from them.
 
 ## Tools
 
-The project needs ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`, which judges what the project has built. A block is signed off only where the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints at the end of each run.
+The project needs ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python with the packages of `pyproject.toml` (matplotlib for the plots) and the sign-off command `signoff`, which judges what the project has built. A block is signed off only where the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`, which CI prints at the end of each run.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `binsize/` | the Python package (ngspice runs, layout primitives) |
+| `binsize/` | the Python package (ngspice runs, characterisation, table lookup, plots, layout primitives) |
+| `data/gmid/` | generated gm/ID tables of both devices at five corners |
 | `blocks/alpf/` | the stage's schematic and testbenches |
 | `blocks/prim/` | one-device schematics of the layout primitives |
 | `signoff/` | the sign-off configuration, copies of the locked limits, the open list |
-| `doc/` | datasheet and design review |
+| `doc/` | datasheet, design review, the tool's manual and the device plots |
+| `reports/` | short reports, each naming the run that made its figures |
 | `tests/` | tests, with their inputs in `tests/cases/` |
