@@ -8,12 +8,11 @@ import pathlib
 import re
 import shlex
 import sys
-import tempfile
 import time
 
 import numpy as np
 
-from . import ngspice, tables
+from . import files, ngspice, tables
 
 WIDTH = 10.0
 FINGERS = 2
@@ -88,14 +87,48 @@ def header(device, length, corner, title):
             f".temp {temperature}\n")
 
 
+def control(device, vgs, names, body):
+    """The .control loop over VSB, VDS and VGS around one bias point's lines, then the printout."""
+    polarity = DEVICES[device]["polarity"]
+    points = len(VSB) * len(VDS) * len(vgs)
+    lines = [".control",
+             f"compose vgs_axis values {vector(vgs)}",
+             f"compose vds_axis values {vector(VDS)}",
+             f"compose vsb_axis values {vector(VSB)}"]
+    lines += [f"let {name} = vector({points})" for name in names]
+    lines += ["let p = 0",
+              "let i = 0",
+              f"while i < {len(VSB)}",
+              f"  alter vbulk dc = {-polarity}*vsb_axis[i]",
+              "  let j = 0",
+              f"  while j < {len(VDS)}",
+              f"    alter vdrain dc = {polarity}*vds_axis[j]",
+              "    let k = 0",
+              f"    while k < {len(vgs)}",
+              f"      alter vgate dc = {polarity}*vgs_axis[k]"]
+    lines += [f"      {line}" for line in body]
+    lines += ["      destroy all",
+              "      let p = p + 1",
+              "      let k = k + 1",
+              "    end",
+              "    let j = j + 1",
+              "  end",
+              "  let i = i + 1",
+              "end",
+              "set nobreak",
+              "set width=4000",
+              "set numdgt=9",
+              f"print col {' '.join(names)}",
+              ".endc",
+              ".end"]
+    return lines
+
+
 def sweep_deck(device, length, corner):
     """Op, AC and .noise at every point of one length: three copies, each driven at one terminal."""
-    polarity = DEVICES[device]["polarity"]
     instance = f"n.xg.n{device}"
-    points = len(VSB) * len(VDS) * len(VGS)
     size = f"w={WIDTH:g}u l={length:g}u ng={FINGERS}"
     omega = f"(2*pi*{CAP_FREQUENCY:g})"
-    names = list(SWEPT)
     lines = [header(device, length, corner, "characterisation sweep"),
              f"xg dg gg 0 bg {device} {size}",
              f"xd dd gd 0 bd {device} {size}",
@@ -113,59 +146,24 @@ def sweep_deck(device, length, corner):
              "vbulk_d bd bulk dc 0",
              "vbulk_b bb bulk dc 0 ac 1",
              "* drain current of the first copy as a voltage, for .noise",
-             "hnoise noise 0 vdrain_g 1",
-             ".control",
-             f"compose vgs_axis values {vector(VGS)}",
-             f"compose vds_axis values {vector(VDS)}",
-             f"compose vsb_axis values {vector(VSB)}"]
-    lines += [f"let {name} = vector({points})" for name in names]
-    lines += ["let p = 0",
-              "let i = 0",
-              f"while i < {len(VSB)}",
-              f"  alter vbulk dc = {-polarity}*vsb_axis[i]",
-              "  let j = 0",
-              f"  while j < {len(VDS)}",
-              f"    alter vdrain dc = {polarity}*vds_axis[j]",
-              "    let k = 0",
-              f"    while k < {len(VGS)}",
-              f"      alter vgate dc = {polarity}*vgs_axis[k]",
-              f"      ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-              f"      let id[p] = abs(@{instance}[ids]) / {WIDTH:g}",
-              f"      let gm[p] = @{instance}[gm] / {WIDTH:g}",
-              f"      let gds[p] = @{instance}[gds] / {WIDTH:g}",
-              f"      let gmb[p] = @{instance}[gmb] / {WIDTH:g}",
-              f"      let vth[p] = @{instance}[vth]",
-              f"      let vdsat[p] = @{instance}[vdss]",
-              f"      let sid_op[p] = @{instance}[sid] / {WIDTH:g}",
-              f"      let sfl_op[p] = @{instance}[sfl] / {WIDTH:g}",
-              f"      let cgg[p] = -imag(i(vgate_g)) / {omega} / {WIDTH:g}",
-              f"      let cgd[p] = imag(i(vgate_d)) / {omega} / {WIDTH:g}",
-              f"      let cgb[p] = imag(i(vgate_b)) / {omega} / {WIDTH:g}",
-              "      let cgs[p] = cgg[p] - cgd[p] - cgb[p]",
-              "      destroy all",
-              "      noise v(noise) vgate_g dec 1 1 1e6",
-              f"      let sid_1hz[p] = noise1.onoise_spectrum[0]^2 / {WIDTH:g}",
-              f"      let sid_10hz[p] = noise1.onoise_spectrum[1]^2 / {WIDTH:g}",
-              f"      let sid_100hz[p] = noise1.onoise_spectrum[2]^2 / {WIDTH:g}",
-              f"      let sid_1khz[p] = noise1.onoise_spectrum[3]^2 / {WIDTH:g}",
-              f"      let sid_10khz[p] = noise1.onoise_spectrum[4]^2 / {WIDTH:g}",
-              f"      let sid_100khz[p] = noise1.onoise_spectrum[5]^2 / {WIDTH:g}",
-              f"      let sid_1mhz[p] = noise1.onoise_spectrum[6]^2 / {WIDTH:g}",
-              "      destroy all",
-              "      let p = p + 1",
-              "      let k = k + 1",
-              "    end",
-              "    let j = j + 1",
-              "  end",
-              "  let i = i + 1",
-              "end",
-              "set nobreak",
-              "set width=4000",
-              "set numdgt=9",
-              f"print col {' '.join(names)}",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+             "hnoise noise 0 vdrain_g 1"]
+    body = [f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+            f"let id[p] = abs(@{instance}[ids]) / {WIDTH:g}",
+            f"let gm[p] = @{instance}[gm] / {WIDTH:g}",
+            f"let gds[p] = @{instance}[gds] / {WIDTH:g}",
+            f"let gmb[p] = @{instance}[gmb] / {WIDTH:g}",
+            f"let vth[p] = @{instance}[vth]",
+            f"let vdsat[p] = @{instance}[vdss]",
+            f"let sid_op[p] = @{instance}[sid] / {WIDTH:g}",
+            f"let sfl_op[p] = @{instance}[sfl] / {WIDTH:g}",
+            f"let cgg[p] = -imag(i(vgate_g)) / {omega} / {WIDTH:g}",
+            f"let cgd[p] = imag(i(vgate_d)) / {omega} / {WIDTH:g}",
+            f"let cgb[p] = imag(i(vgate_b)) / {omega} / {WIDTH:g}",
+            "let cgs[p] = cgg[p] - cgd[p] - cgb[p]",
+            "destroy all",
+            "noise v(noise) vgate_g dec 1 1 1e6"]
+    body += [f"let {name}[p] = noise1.onoise_spectrum[{index}]^2 / {WIDTH:g}" for index, name in enumerate(SPECTRUM)]
+    return "\n".join(lines + control(device, VGS, SWEPT, body)) + "\n"
 
 
 def float_deck(device, length, corner):
@@ -175,8 +173,6 @@ def float_deck(device, length, corner):
     device works as a follower with an ideal current source, and its bulk follows the source.
     The bias resistor is noiseless: only the device's own noise is kept.
     """
-    polarity = DEVICES[device]["polarity"]
-    points = len(VSB) * len(VDS) * len(FLOAT_VGS)
     lines = [header(device, length, corner, "characterisation floating gate"),
              f"xf df gf sf bf {device} w={WIDTH:g}u l={length:g}u ng={FINGERS}",
              "vdrain df 0 dc 0",
@@ -185,39 +181,10 @@ def float_deck(device, length, corner):
              "vgate gate 0 dc 0",
              f"rbias gf gate {BIAS_RESISTOR:g} noisy=0",
              f"csensor sig gf {SENSOR:g}",
-             "vsig sig 0 dc 0 ac 1",
-             ".control",
-             f"compose vgs_axis values {vector(FLOAT_VGS)}",
-             f"compose vds_axis values {vector(VDS)}",
-             f"compose vsb_axis values {vector(VSB)}",
-             f"let vn2_float = vector({points})",
-             "let p = 0",
-             "let i = 0",
-             f"while i < {len(VSB)}",
-             f"  alter vbulk dc = {-polarity}*vsb_axis[i]",
-             "  let j = 0",
-             f"  while j < {len(VDS)}",
-             f"    alter vdrain dc = {polarity}*vds_axis[j]",
-             "    let k = 0",
-             f"    while k < {len(FLOAT_VGS)}",
-             f"      alter vgate dc = {polarity}*vgs_axis[k]",
-             "      noise v(sf) vsig dec 10 100 10k",
-             "      let vn2_float[p] = noise2.inoise_total^2",
-             "      destroy all",
-             "      let p = p + 1",
-             "      let k = k + 1",
-             "    end",
-             "    let j = j + 1",
-             "  end",
-             "  let i = i + 1",
-             "end",
-             "set nobreak",
-             "set width=4000",
-             "set numdgt=9",
-             "print col vn2_float",
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
+             "vsig sig 0 dc 0 ac 1"]
+    body = ["noise v(sf) vsig dec 10 100 10k",
+            "let vn2_float[p] = noise2.inoise_total^2"]
+    return "\n".join(lines + control(device, FLOAT_VGS, ["vn2_float"], body)) + "\n"
 
 
 ROW = re.compile(r"^\d+\t")
@@ -375,19 +342,10 @@ def assemble(device, corner, lengths, results, command, kit=ngspice.KIT):
 
 
 def write_table(table, path):
-    """Write through a temporary file in the same folder, so that a failed run leaves nothing."""
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, partial = tempfile.mkstemp(prefix=path.stem, suffix=".npz.part", dir=path.parent)
-    os.close(handle)
-    try:
-        with open(partial, "wb") as stream:
-            np.savez_compressed(stream, **table)
-        os.chmod(partial, 0o644)
-        os.replace(partial, path)
-    except BaseException:
-        os.unlink(partial)
-        raise
+    with files.replacing(path) as stream:
+        np.savez_compressed(stream, **table)
     return path
 
 

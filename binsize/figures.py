@@ -1,14 +1,12 @@
 """Datasheet plots of the hv devices from the gm/ID tables."""
 
 import math
-import os
 import pathlib
 import shlex
-import tempfile
 
 import numpy as np
 
-from . import lookup
+from . import files, lookup
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 CORNER = "tt"
@@ -95,16 +93,8 @@ def draw(name, curves, title):
 
 
 def save(figure, path, metadata):
-    """PNG through a temporary file in the same folder, so that a failed run leaves no partial plot."""
-    handle, partial = tempfile.mkstemp(prefix=f".{path.stem}", suffix=".png.part", dir=path.parent)
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            figure.savefig(stream, format="png", dpi=DPI, metadata=metadata)
-        os.chmod(partial, 0o644)
-        os.replace(partial, path)
-    except BaseException:
-        os.unlink(partial)
-        raise
+    with files.replacing(path) as stream:
+        figure.savefig(stream, format="png", dpi=DPI, metadata=metadata)
     return path
 
 

@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 
 KIT = "ihp-sg13g2"

@@ -1,6 +1,5 @@
 import math
 import os
-import pathlib
 
 import numpy as np
 import pytest

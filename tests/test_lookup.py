@@ -1,6 +1,5 @@
 import math
 import shutil
-import zipfile
 
 import numpy as np
 import pytest

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds every netlist and layout from source into `build/`. `make test` runs the tests and then `signoff run signoff/alpf.toml`. The gm/ID tables in `data/gmid` are generated files, remade by `make tables` (`binsize characterise`) in a few minutes on 8 cores and not in CI. `make figures` draws the device plots in `doc/figures` from them.
+`make` builds every netlist and layout from source into `build/`. `make test` runs the tests and then `signoff run signoff/alpf.toml`. The gm/ID tables in `data/gmid` are generated files, remade by `make tables` (`binsize characterise`, timed in `reports/characterisation.md`) and not in CI. `make figures` draws the device plots in `doc/figures` from them.
 
 ## Tools
 
