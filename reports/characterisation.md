@@ -1,6 +1,6 @@
 # Characterisation of the hv devices
 
-The tables in `data/gmid` were made by `binsize characterise -j 8` on this machine (8 cores of an AMD EPYC, 24 GiB, ngspice-45, ihp-sg13g2 with the change-log heading "[Unreleased] - 2024-10-14"). The figures below come from that run and from `pytest -s tests/test_characterise.py tests/test_lookup.py` on its tables, unless a row names another run.
+The tables in `data/gmid` were made by `binsize characterise -j 8` with the code of commit c183889 on this machine (8 cores of an AMD EPYC, 24 GiB, ngspice-45, ihp-sg13g2 with the change-log heading "[Unreleased] - 2024-10-14"). All 220 decks that the later code writes are equal to those of that commit. The figures below come from that run and from `pytest -s tests/test_characterise.py tests/test_lookup.py` on its tables, unless a row names another run.
 
 ## Time and size
 
