@@ -1,6 +1,7 @@
 """gm/ID tables of the thick-oxide devices from batch ngspice sweeps."""
 
 import concurrent.futures
+import contextlib
 import hashlib
 import json
 import os
@@ -38,32 +39,15 @@ CORNERS = {
     "ff_hot": ("mos_ff", 85),
 }
 
-# quantity: (unit per um of width, interpolated on a log scale)
-QUANTITIES = {
-    "id": ("A/um", True),
-    "gm": ("S/um", True),
-    "gds": ("S/um", True),
-    "gmb": ("S/um", True),
-    "vth": ("V", False),
-    "vdsat": ("V", False),
-    "cgg": ("F/um", False),
-    "cgs": ("F/um", False),
-    "cgd": ("F/um", False),
-    "cgb": ("F/um", False),
-    "sid_1hz": ("A2/Hz/um", True),
-    "sid_1khz": ("A2/Hz/um", True),
-    "sid_1mhz": ("A2/Hz/um", True),
-    "sid_op": ("A2/Hz/um", True),
-    "sfl_op": ("A2/Hz/um", True),
-    "thermal": ("A2/Hz/um", True),
-    "flicker": ("A2/Hz/um", True),
-}
+QUANTITIES = tables.QUANTITIES
 
 # drain current noise of every decade from 1 Hz to 1 MHz; the table keeps three, and all seven
 # feed the fit of the thermal and flicker densities
 SPECTRUM = ("sid_1hz", "sid_10hz", "sid_100hz", "sid_1khz", "sid_10khz", "sid_100khz", "sid_1mhz")
 SWEPT = tuple(name for name in QUANTITIES if name not in ("thermal", "flicker")) + SPECTRUM[1:3] + SPECTRUM[4:6]
 FLOAT_UNIT = "V2"
+
+DATA = pathlib.Path(__file__).resolve().parents[1] / "data" / "gmid"
 
 MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")
 
@@ -298,7 +282,10 @@ def flicker_exponent(full, conducting):
 
 def densities(swept, exponent):
     """The swept arrays with the thermal and flicker densities fitted to the noise spectrum added."""
-    thermal, flicker = tables.fit_noise(np.stack([swept[name] for name in SPECTRUM], axis=-1), exponent)
+    try:
+        thermal, flicker = tables.fit_noise(np.stack([swept[name] for name in SPECTRUM], axis=-1), exponent)
+    except (ValueError, np.linalg.LinAlgError) as error:
+        raise CharacterisationError(f"noise fit: {error}") from None
     return {name: swept[name] for name in QUANTITIES if name in swept} | {"thermal": thermal, "flicker": flicker}
 
 
@@ -308,6 +295,9 @@ def assemble(device, corner, lengths, results, command, kit=ngspice.KIT):
     conducting = full["id"] >= tables.MINIMUM_ID
     exponent = flicker_exponent(full, conducting)
     full = {name: values.astype(np.float32) for name, values in densities(full, exponent).items()}
+    for name, values in full.items():
+        if not np.all(np.isfinite(values)):
+            raise CharacterisationError(f"{device} {corner}: {name} holds a value that is not finite")
     axis = np.array(VGS, dtype=np.float32)
     floating = np.stack([results[length]["vn2_float"] for length in lengths]).astype(np.float32)
     table = {
@@ -341,12 +331,21 @@ def assemble(device, corner, lengths, results, command, kit=ngspice.KIT):
     return table
 
 
+def write_tables(built, folder):
+    """Every table through its own temporary file; the renames follow only once all are written."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    with contextlib.ExitStack() as stack:
+        for name, table in built.items():
+            paths.append(folder / f"{name}.npz")
+            np.savez_compressed(stack.enter_context(files.replacing(paths[-1])), **table)
+    return paths
+
+
 def write_table(table, path):
     path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with files.replacing(path) as stream:
-        np.savez_compressed(stream, **table)
-    return path
+    return write_tables({path.stem: table}, path.parent)[0]
 
 
 def characterise(devices, corners, folder, output, jobs=1, lengths=None, command="", kit=ngspice.KIT,
@@ -377,15 +376,12 @@ def characterise(devices, corners, folder, output, jobs=1, lengths=None, command
             for future in futures:
                 future.cancel()
             raise
-    tables = {}
+    built = {}
     for device in devices:
         for corner in corners:
             per_length = {length: results[device, corner, length] for length in chosen[device]}
-            tables[device, corner] = assemble(device, corner, chosen[device], per_length, command, kit)
-    written = []
-    for (device, corner), table in tables.items():
-        written.append(write_table(table, pathlib.Path(output) / f"{device}_{corner}.npz"))
-    return written
+            built[f"{device}_{corner}"] = assemble(device, corner, chosen[device], per_length, command, kit)
+    return write_tables(built, output)
 
 
 def main(argv):
@@ -398,9 +394,12 @@ def main(argv):
     parser.add_argument("--length", action="append", type=float, help="um; default: the whole L axis")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--runs", default="build/characterise", help="folder of the run folders")
-    parser.add_argument("--out", default="data/gmid", help="folder of the tables")
+    parser.add_argument("--out", default=str(DATA), help="folder of the tables")
     parser.add_argument("--kit", default=ngspice.KIT)
     options = parser.parse_args(argv)
+    # a table of some lengths only would take the place of a whole committed one
+    if options.length and pathlib.Path(options.out).resolve() == DATA.resolve():
+        parser.error(f"--length writes tables of those lengths only; give --out other than {DATA}")
     command = "binsize characterise " + " ".join(shlex.quote(word) for word in argv)
     try:
         written = characterise(options.device or list(DEVICES), options.corner or list(CORNERS), options.runs,

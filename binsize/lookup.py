@@ -12,8 +12,7 @@ from . import tables
 
 DATA = pathlib.Path(__file__).resolve().parents[1] / "data" / "gmid"
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb",
-              "sid_1hz", "sid_1khz", "sid_1mhz", "sid_op", "sfl_op", "thermal", "flicker")
+QUANTITIES = tuple(tables.QUANTITIES)
 STORED = QUANTITIES + ("vn2_float",)
 TEXTS = ("device", "corner", "process", "kit", "kit_version", "ngspice_version", "command", "units", "floors")
 SCALARS = ("temperature", "width_um", "minimum_id", "flicker_exponent")
@@ -159,7 +158,7 @@ class Table:
         return found
 
     def at(self, l, vsb, vds, vgs, name=None):
-        """Every quantity per um of width at one bias, or the one named.
+        """Every quantity per um of width at one bias, or the one named; refused where ID/W is below minimum_id.
 
         VSB must be a table node: at a fixed VGS the body effect moves the inversion level
         between the VSB nodes, and the current off them misses by several percent in weak and
@@ -170,7 +169,7 @@ class Table:
         if len(stencil[1][0]) != 1:
             raise RangeError(f"{self._where()}: VSB = {vsb:g} V is not a table node "
                              f"({', '.join(f'{node:g}' for node in self.axes['vsb'])} V); look up by gm/ID")
-        names = (name,) if name else QUANTITIES
+        names = tuple(dict.fromkeys(("id", name))) if name else QUANTITIES
         for each in names:
             nodes = self.nodes[each]
             if not nodes[0] - NODE <= vgs <= nodes[-1] + NODE:
@@ -179,16 +178,14 @@ class Table:
         for position in np.ndindex(values.shape[:-1]):
             node = tuple(stencil[axis][0][index] for axis, index in enumerate(position))
             values[position] = [float(self.node_curve(each, node)(vgs)) for each in names]
-        reduced = self._reduce(values, stencil)
-        if name:
-            return float(self._physical(name, reduced[0]))
-        found = dict(zip(names, (float(value) for value in reduced)))
-        found["vgs"] = float(vgs)
-        found = self._finish(found)
-        if found["id"] < self.minimum_id:
-            raise RangeError(f"{self._where()}: ID/W = {found['id']:.3g} A/um at VGS = {vgs:g} V is below "
+        reduced = dict(zip(names, (float(value) for value in self._reduce(values, stencil))))
+        current = float(self._physical("id", reduced["id"]))
+        if current < self.minimum_id:
+            raise RangeError(f"{self._where()}: ID/W = {current:.3g} A/um at VGS = {vgs:g} V is below "
                              f"{self.minimum_id:g} A/um, where the table holds no tolerance")
-        return found
+        if name:
+            return float(self._physical(name, reduced[name]))
+        return self._finish(reduced | {"vgs": float(vgs)})
 
     def floating_noise(self, l, vsb, vds, vgs):
         """Input-referred noise from 100 Hz to 10 kHz with the gate fed through the sensor (V2).

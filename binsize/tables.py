@@ -3,6 +3,27 @@
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+# quantity: (unit per um of width, interpolated on a log scale)
+QUANTITIES = {
+    "id": ("A/um", True),
+    "gm": ("S/um", True),
+    "gds": ("S/um", True),
+    "gmb": ("S/um", True),
+    "vth": ("V", False),
+    "vdsat": ("V", False),
+    "cgg": ("F/um", False),
+    "cgs": ("F/um", False),
+    "cgd": ("F/um", False),
+    "cgb": ("F/um", False),
+    "sid_1hz": ("A2/Hz/um", True),
+    "sid_1khz": ("A2/Hz/um", True),
+    "sid_1mhz": ("A2/Hz/um", True),
+    "sid_op": ("A2/Hz/um", True),
+    "sfl_op": ("A2/Hz/um", True),
+    "thermal": ("A2/Hz/um", True),
+    "flicker": ("A2/Hz/um", True),
+}
+
 # below this drain current density the device counts as off: the stored grid is not held to the
 # thinning tolerance there and the lookup refuses such points
 MINIMUM_ID = 1e-11
@@ -31,7 +52,7 @@ def inverse(values, scale):
 
 
 def along(axis, curves):
-    """The interpolation along VGS, the same as the lookup's last axis."""
+    """The interpolation along one axis of the tables (PCHIP), the last axis of curves."""
     return PchipInterpolator(axis, curves, axis=-1)
 
 
@@ -74,13 +95,16 @@ def fit_noise(spectra, exponent):
     The model is thermal + flicker / f^exponent + rise f^2, fitted by least squares on the
     relative error so that every decade counts alike. The rise term takes the noise that
     climbs above the transit frequency of a long device in weak inversion (63% above the
-    thermal density at 1 MHz for a 20 um hv PMOS with an fT of 18 kHz), which the 1 MHz value
+    thermal density at 1 MHz for a 20 um hv PMOS with an fT of 18 kHz,
+    test_long_device_noise_rises_above_ft), which the 1 MHz value
     would otherwise pass on as thermal noise. The last axis of spectra is the frequency.
     """
     frequencies = np.array(NOISE_FREQUENCIES)
-    spectra = np.maximum(np.asarray(spectra, dtype=np.float64), np.finfo(np.float64).tiny)
+    spectra = np.asarray(spectra, dtype=np.float64)
     if spectra.shape[-1] != frequencies.size:
         raise ValueError(f"{spectra.shape[-1]} noise values per point, {frequencies.size} expected")
+    if not np.all(np.isfinite(spectra) & (spectra > 0)):
+        raise ValueError("a noise value is zero, negative or not finite")
     basis = np.stack([np.ones_like(frequencies), frequencies ** -exponent, (frequencies / frequencies[-1]) ** 2],
                      axis=-1)
     weighted = basis / spectra[..., None]

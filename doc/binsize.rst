@@ -35,7 +35,7 @@ Characterisation
 
 Each device, length and corner is one run with two decks in their own folders, each with the kit's ``.spiceinit``, one thread and ngspice's iteration limits. The sweep deck holds three copies of the device at the same bias, each with its own sources, and drives the gate, the drain or the bulk of one copy with an AC source. A ``.control`` loop steps VSB, VDS and VGS, runs one AC point at 1 MHz and a ``.noise`` run from 1 Hz to 1 MHz, and stores the operating point of the first copy, the gate currents of all three (Cgg, Cgd, Cgb) and the drain current noise of the first copy at every decade. That noise is read as the voltage of a current-controlled voltage source on the drain current, because a voltage source on the output node gives zero noise. The floating-gate deck feeds the gate through 2 pF and a noiseless 1 Tohm, holds the source on a 1e15 H inductor (a short at DC and an open in the band), ties the bulk to the source through the VSB source, and stores the input-referred noise from 100 Hz to 10 kHz.
 
-Tables are written only after every run has finished, each through a temporary file that is renamed, so a failed run leaves no table. An ngspice error, a value that is not a number or a missing vector stops the command with the run's name and the first line that went wrong. ``make tables`` runs the whole characterisation. Its time on this machine is in ``reports/characterisation.md``.
+Tables are written only after every run has finished, each to a temporary file, and the files are renamed only once all are written, so a failed run leaves no new table. ``--length`` makes tables of those lengths only, so it needs an ``--out`` other than ``data/gmid``. An ngspice error, a value that is not a number or a missing vector stops the command with the run's name and the first line that went wrong. ``make tables`` runs the whole characterisation. Its time on this machine is in ``reports/characterisation.md``.
 
 Lookup
 ------

@@ -104,10 +104,10 @@ The sweeps of the characterisation and a second simulation of points between the
      - Fix
      - Covered by
    * - 18
-     - The thermal density taken as the ``.noise`` value at 1 MHz. Where the flicker corner approaches 1 MHz, that value carries the flicker tail, and in a long device in weak inversion, whose fT can be as low as 18 kHz, the noise rises above fT (63% over the thermal density at 1 MHz for a 20 um hv PMOS). At tt the 1 MHz value is at least 1.71 (PMOS) or 3.08 (NMOS) times PSP's thermal density at a tenth of the conducting points.
+     - The thermal density taken as the ``.noise`` value at 1 MHz. Where the flicker corner approaches 1 MHz, that value carries the flicker tail, and in a long device in weak inversion, whose fT can be as low as 18 kHz, the noise rises above fT (63% over the thermal density at 1 MHz for a 20 um hv PMOS, ``test_long_device_noise_rises_above_ft``). At tt the 1 MHz value is at least 1.71 (PMOS) or 3.08 (NMOS) times PSP's thermal density at a tenth of the conducting points.
      - binding row (noise), prediction check
      - The thermal density and the flicker density at 1 Hz are fitted to the ``.noise`` values of every decade from 1 Hz to 1 MHz with a rise term in f^2, and stored.
-     - ``test_one_megahertz_value_is_not_the_thermal_density``, ``test_noise_against_operating_point``
+     - ``test_one_megahertz_value_is_not_the_thermal_density``, ``test_long_device_noise_rises_above_ft``, ``test_noise_against_operating_point``
    * - 19
      - A flicker exponent of 1. The kit's hv PMOS has an exponent of 1.152 (EFO in the model parameters), so flicker noise extrapolated from 1 Hz with an exponent of 1 is 2.9 times too high at 1 kHz and 4.1 times at 10 kHz.
      - binding row (noise)

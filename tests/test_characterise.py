@@ -1,12 +1,13 @@
 import math
 import os
+import shutil
 
 import numpy as np
 import pytest
 
 from binsize import characterise, ngspice, tables
 from tests import synthetic
-from tests.test_benches import ROOT
+from tests.test_benches import CASES, ROOT
 
 DATA = ROOT / "data" / "gmid"
 
@@ -104,6 +105,28 @@ def test_noise_fit_needs_every_decade():
         tables.fit_noise(np.ones(6), 1.0)
 
 
+@pytest.mark.parametrize("value", [0.0, -1e-24, math.nan])
+def test_noise_fit_refuses_a_value_that_is_no_density(value):
+    spectrum = np.full(7, 1e-24)
+    spectrum[3] = value
+    with pytest.raises(ValueError, match="zero, negative or not finite"):
+        tables.fit_noise(spectrum, 1.0)
+
+
+# a 20 um hv PMOS in weak inversion, whose fT is far below 1 MHz
+def test_long_device_noise_rises_above_ft(tmp_path):
+    shutil.copy(CASES / "long_device_noise.sp", tmp_path / "deck.sp")
+    found = ngspice.run(tmp_path / "deck.sp", ["ft", "sid", "sfl"] + [f"s{index}" for index in range(7)])
+    spectrum = [found[f"s{index}"] for index in range(7)]
+    thermal, flicker = tables.fit_noise(np.array(spectrum), 1.152)
+    print(f"fT {found['ft']:.4g} Hz; 1 MHz value {spectrum[6]:.4g}, sid {found['sid']:.4g} "
+          f"({spectrum[6] / found['sid']:.3f} times); fitted thermal {thermal:.4g}, flicker {flicker:.4g} "
+          f"against sfl {found['sfl']:.4g} A2/Hz")
+    assert spectrum[6] > 1.3 * found["sid"]
+    assert thermal == pytest.approx(found["sid"], rel=0.02)
+    assert flicker == pytest.approx(found["sfl"], rel=0.02)
+
+
 @pytest.mark.parametrize("spectrum", [(1e-24, 1e-24, 1e-24), (1e-24, 2e-24, 1e-25), (math.nan, 1e-24, 1e-24)])
 def test_noise_split_falls_back_where_no_exponent_fits(spectrum):
     assert tables.split_noise(*spectrum, fallback=1.1)[2] == 1.1
@@ -137,6 +160,28 @@ def test_wrong_kit_fails_before_any_run(tmp_path):
         characterise.characterise(["sg13_hv_pmos"], ["tt"], tmp_path / "runs", tmp_path / "out", kit="nokit",
                                   progress=None)
     assert not (tmp_path / "runs").exists() and not (tmp_path / "out").exists()
+
+
+def test_one_length_into_the_committed_folder_fails(capsys):
+    with pytest.raises(SystemExit):
+        characterise.main(["--length", "1.5", "--corner", "tt"])
+    assert "--length writes tables of those lengths only" in capsys.readouterr().err
+
+
+def test_failed_write_keeps_every_table(tmp_path, monkeypatch):
+    (tmp_path / "first.npz").write_bytes(b"old")
+    written = []
+
+    def second_fails(stream, **arrays):
+        written.append(arrays)
+        if len(written) == 2:
+            raise OSError("disk full")
+        stream.write(b"new")
+    monkeypatch.setattr(np, "savez_compressed", second_fails)
+    with pytest.raises(OSError):
+        characterise.write_tables({"first": {}, "second": {}}, tmp_path)
+    assert [path.name for path in tmp_path.iterdir()] == ["first.npz"]
+    assert (tmp_path / "first.npz").read_bytes() == b"old"
 
 
 @pytest.mark.parametrize("option, value", [("--device", "sg13_lv_nmos"), ("--corner", "sf_hot")])

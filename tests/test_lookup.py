@@ -141,12 +141,16 @@ def test_ends_of_the_real_axes(pmos):
     assert pmos.at(0.4, 0.0, 3.3, 3.3, name="id") > 0
 
 
-def test_conducting_floor(made_up):
-    """The lookup takes a point just above 1e-11 A/um and refuses one just below."""
-    vgs = brentq(lambda value: made_up.at(1.0, 0.4, 1.2, value, name="id") - 1e-11, 0.0, 1.0, xtol=1e-12)
-    assert made_up.at(1.0, 0.4, 1.2, vgs + 1e-4)["id"] > 1e-11
+@pytest.mark.parametrize("name", [None, "cgg"])
+def test_conducting_floor(made_up, name):
+    """The lookup takes a point just above 1e-11 A/um and refuses one just below, for one quantity too."""
+    node = (1, 1, 4)
+    assert (made_up.axes["l"][1], made_up.axes["vsb"][1], made_up.axes["vds"][4]) == pytest.approx((1.0, 0.4, 1.2))
+    vgs = brentq(lambda value: made_up._physical("id", made_up.node_curve("id", node)(value)) - 1e-11, 0.0, 1.0,
+                 xtol=1e-12)
+    assert made_up.at(1.0, 0.4, 1.2, vgs + 1e-4, name=name) is not None
     with pytest.raises(lookup.RangeError, match="is below 1e-11 A/um"):
-        made_up.at(1.0, 0.4, 1.2, vgs - 1e-4)
+        made_up.at(1.0, 0.4, 1.2, vgs - 1e-4, name=name)
 
 
 # unusable tables
@@ -249,7 +253,11 @@ def test_lookup_between_grid_points_against_ngspice(tmp_path, device, length, vs
 def test_fixed_vgs_across_vsb_misses(tmp_path, pmos, vgs):
     length, vds = 1.0, 1.2
     nodes = pmos.axes["vsb"]
-    at_nodes = np.log([pmos.at(length, float(vsb), vds, vgs, name="id") for vsb in nodes])
+    # at the higher VSB nodes the device is below the lookup's floor, so the node values are read directly
+    l_index, vds_index = 3, 4
+    assert (pmos.axes["l"][l_index], pmos.axes["vds"][vds_index]) == pytest.approx((length, vds))
+    at_nodes = [float(pmos.node_curve("id", (l_index, index, vds_index))(vgs)) for index in range(nodes.size)]
+    at_nodes = np.log(pmos._physical("id", np.array(at_nodes)))
     across = float(np.exp(tables.along(nodes, at_nodes)(0.2)))
     fresh = fresh_point(tmp_path / "point", "sg13_hv_pmos", length, 0.2, vds, 0.0, vgs, span=0.0)
     print(f"ID/W at VSB = 0.2 V, VGS = {vgs:g} V: across the nodes {across:.4g}, ngspice {fresh['id_per_um']:.4g}")
