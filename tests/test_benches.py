@@ -15,10 +15,20 @@ def bench_copy(tmp_path, bench, stand_in):
     """The bench and its include in a run folder, with a stand-in cell as ../alpf.spice."""
     folder = tmp_path / "benches"
     folder.mkdir()
-    for name in (f"{bench}.sp", "stage.inc"):
-        shutil.copy(BENCHES / name, folder / name)
+    shutil.copy(BENCHES / f"{bench}.sp", folder)
+    for include in BENCHES.glob("*.inc"):
+        shutil.copy(include, folder)
     shutil.copy(CASES / stand_in, tmp_path / "alpf.spice")
     return folder / f"{bench}.sp"
+
+
+def without_headroom(deck):
+    """The op bench less its headroom lines, for stand-ins that have no devices."""
+    lines = deck.read_text().splitlines(keepends=True)
+    start = next(k for k, line in enumerate(lines) if line.startswith("* headroom"))
+    end = next(k for k, line in enumerate(lines) if "follower_source_headroom_v" in line and line.startswith("print"))
+    deck.write_text("".join(lines[:start] + lines[end + 1:]))
+    return deck
 
 
 def parallel(*impedances):
@@ -72,14 +82,14 @@ def test_hand_cases_differ_in_both_orders():
 
 
 def test_idd_on_resistor_load(tmp_path):
-    values = ngspice.run(bench_copy(tmp_path, "op", "resistor_stage.spice"), ["idd_ua"])
+    values = ngspice.run(without_headroom(bench_copy(tmp_path, "op", "resistor_stage.spice")), ["idd_ua"])
     assert values["idd_ua"] == pytest.approx(3.3 / 330e3 * 1e6 + 1.0, rel=0.01)
     assert values["vsd_tail_source_v"] == pytest.approx(1.1, rel=0.01)
     assert values["vsd_tail_cascode_v"] == pytest.approx(1.1, rel=0.01)
 
 
 def test_missing_figure_fails(tmp_path):
-    deck = bench_copy(tmp_path, "op", "resistor_stage.spice")
+    deck = without_headroom(bench_copy(tmp_path, "op", "resistor_stage.spice"))
     with pytest.raises(ngspice.SimulationError, match="no figure gain_1k_db"):
         ngspice.run(deck, ["gain_1k_db"])
 

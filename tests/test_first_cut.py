@@ -11,7 +11,7 @@ from tests.test_benches import BENCHES, ROOT
 def figures(tmp_path_factory):
     folder = tmp_path_factory.mktemp("first_cut")
     (folder / "benches").mkdir()
-    for name in ("devices.sp", "ac.sp", "stage.inc"):
+    for name in ("devices.sp", "ac.sp", "stage.inc", "sensor.inc"):
         shutil.copy(BENCHES / name, folder / "benches" / name)
     shutil.copy(ROOT / "blocks" / "alpf" / "alpf.spice", folder / "alpf.spice")
     found = ngspice.run(folder / "benches" / "devices.sp", ["follower_gm_id", "pair_gm_us", "follower_gain"])

@@ -5,6 +5,7 @@ alpf differential gain and bandwidth
 .param vdd=3.3
 .include ../alpf.spice
 .include stage.inc
+.include sensor.inc
 
 .control
 set num_threads=1

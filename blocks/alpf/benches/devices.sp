@@ -5,6 +5,7 @@ alpf first-cut device operating points at tt
 .param vdd=3.3
 .include ../alpf.spice
 .include stage.inc
+.include sensor.inc
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-* sensor mimic, supply, bias and load shared by the alpf benches
+* supply, bias, stage and load shared by the alpf benches
 
 .param vin_dc=0.3 ibias_dc=1u sig_ac=1 vdd_ac=0
 
@@ -6,15 +6,10 @@
 vdd vdd 0 dc {vdd} ac {vdd_ac}
 ibias ibias 0 dc {ibias_dc}
 
-* sensor: 2 pF per side, 1 Tohm bias resistors to vin_dc, vsig split into halves
-vcm cm 0 dc {vin_dc}
-vsig sig 0 dc 0 ac {sig_ac}
-esp sensp cm sig 0 0.5
-esn sensn cm sig 0 -0.5
-cmp sensp inp 2p
-cmn sensn inn 2p
-rbp inp cm 1T
-rbn inn cm 1T
+* one sizing converged at tt to v(ibias) near 1e15 V with no warning, so the solver starts near
+* the reference's own level and op prints the node
+.nodeset v(ibias)={vdd-1.8}
+.option reltol=1e-5 vntol=1e-8
 
 * stage and load
 xdut inp inn outp outn ibias vdd 0 alpf

@@ -1,0 +1,23 @@
+alpf harmonic distortion at 1 kHz, 100 mVpp differential at the pins
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3
+.include ../alpf.spice
+.include stage.inc
+
+vinp inp 0 dc {vin_dc} sin({vin_dc} 25m 1k)
+vinn inn 0 dc {vin_dc} sin({vin_dc} -25m 1k)
+
+* tight tolerances and a 0.5 us step cap keep the numerical floor far below the harmonics
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5u 3m 0 0.5u
+let vout = v(outp) - v(outn)
+wrdata thd.dat vout
+.endc
+.end
