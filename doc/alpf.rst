@@ -161,3 +161,5 @@ The table gives the first cut on its schematic at the six corners of the specifi
      - 1.470
 
 The corners pair cold with wcs resistors and hot with bcs resistors, and the gain falls with both the sheet resistance and the pair's gm/ID, so it is 10.9 dB at the cold corners and 9.0 dB at the hot ones. The midpoint of the spread is 9.97 dB.
+
+The other benches of the same stage were run with ``signoff run signoff/alpf.toml`` at commit 4454b3c (``reports/alpf/first_cut.md``). The integrated input noise is 6.27 uVrms at tt and 7.24 uVrms at ss_hot_rc_low against the row of 6 uVrms, and the THD is -60.36 dB at tt and -58.99 dB at ff_hot_low against -60 dB, so the first cut misses both rows at the hot corners. The input capacitance is at most 0.071 pF, the PSRR at least 78.6 dB, and the offset of 40 mismatch samples at tt is 1.45 mV as three standard deviations about the mean.

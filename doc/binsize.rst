@@ -61,3 +61,26 @@ Besides the stored quantities, the lookup returns ``gm_id`` and the table's ``fl
 Along VGS the interpolation is PCHIP on the stored points, in a logarithmic domain for every quantity that spans decades. Across L (in ln L), VSB and VDS it is PCHIP on the two nodes at each side of the point. ``by_gm_id`` solves VGS at every node that it reads, at the lowest VGS above the peak of gm/ID where gm/ID falls to the value, and interpolates the nodes' quantities at that constant gm/ID. At a constant VGS the body effect moves the inversion level between the VSB nodes, which are 0.4 V apart, and the current off the nodes then misses by 5% to 14% in weak and moderate inversion (``test_fixed_vgs_across_vsb_misses``), so ``at`` takes VSB on a node only. The measured accuracy against ngspice is in ``reports/characterisation.md``.
 
 A request outside the table raises ``RangeError`` with the axis and its range, and so does a point where ID/W is below 1e-11 A/um. A missing, garbled or damaged archive, or one of another device or corner than asked for, raises ``TableError``.
+
+Distortion
+----------
+
+``python -m binsize.thd FILE`` computes the harmonic distortion of the alpf stage from the thd bench. The bench writes the differential output with ``wrdata`` (``set wr_singlescale`` and ``set wr_vecnames``), so the file holds a header of ``time`` and ``vout`` and one row per time point. signoff runs the command after every run of the bench and reads its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--frequency``
+     - 1e3
+     - fundamental (Hz)
+   * - ``--start``, ``--stop``
+     - the last 2 ms of the file
+     - window (s), the stop excluded
+   * - ``--points``
+     - 4096
+     - uniform samples in the window, by linear interpolation
+
+The window is taken with a rectangular window, so it must hold a whole number of periods. The command prints ``thd_db`` over harmonics 2 to 9, ``hd2_db``, ``hd3_db`` and the peak amplitude of the fundamental ``fundamental_v``. It exits with status 1 and prints no figure for a missing or garbled file, a time axis that is not strictly increasing, a window outside the data or of a fraction of periods, harmonic 9 at or above the Nyquist bin, or a fundamental that is not there.

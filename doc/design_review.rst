@@ -24,12 +24,12 @@ Findings of the first review
      - Follower driven from the 2 pF sensor. Its own noise is raised by (Cm + Cgd + Cgs + Cgb)/(Cm + Cgd), because the floating gate follows the source.
      - binding row (noise)
      - The model carries the capacitive factor, characterisation adds floating-gate runs, and the budget starts from a short, wide follower.
-     - ``test_follower_floating_gate_noise_against_capacitive_factor``: a 400/1.5 um follower at 4 uA from the sensor in ngspice against the ideal-gate noise from the tables times the factor, with capacitances from the tables. The tables hold floating-gate runs at 10 um. Open: noise bench at every corner (benches), the model's follower term at two sizes (model).
+     - ``test_follower_floating_gate_noise_against_capacitive_factor``: a 400/1.5 um follower at 4 uA from the sensor in ngspice against the ideal-gate noise from the tables times the factor, with capacitances from the tables. The tables hold floating-gate runs at 10 um. The noise bench at every corner (exists, 5.23 to 7.24 uVrms on the first cut). Open: the model's follower term at two sizes (model).
    * - 3
      - Noise power rises by about 25% from 27 C to 85 C, more than the margin of the noise budget.
      - binding row (noise)
      - The sizer minimises the largest noise over 27 C and 85 C, with attempts recorded from the first sizing.
-     - Open: noise bench at the hot corners (benches), record of attempts (sizer).
+     - Noise bench at every corner (exists). On the first cut it gives 6.27 uVrms at tt, 7.07 at ff_hot and 7.24 at ss_hot_rc_low, 15% more than at tt. Open: record of attempts (sizer).
    * - 4
      - Per-device noise terms of a follower exceed its total in the stage, which looked like an OSDI noise fault. The excess is the capacitive factor of case 2, and PSP's drain and gate noise are correlated.
      - prediction check
@@ -39,7 +39,7 @@ Findings of the first review
      - Cascode gates biased from a branch to VSS put the whole supply ripple across the tail device and limit PSRR to about 45 dB.
      - binding row (PSRR)
      - The cascode gates are made in the reference branch and referred to VDD.
-     - Open: psrr bench at every corner (benches).
+     - psrr bench at every corner (exists, 78.6 dB at worst on the first cut). See case 23 for the figure itself.
    * - 6
      - A ring check that any ring satisfies still passes with the outer p-type ring removed, so the ring fault is never caught.
      - sign-off (faults)
@@ -49,7 +49,7 @@ Findings of the first review
      - The outputs sit at A D/(A_sf gm/ID), well above the planned 0.5 V, and the pair leaves saturation at ff_hot, where the gain falls to 7.26 dB.
      - binding row (gain)
      - The sizer holds every device at VDSAT plus 100 mV plus the output swing at the slow and fast corners and at both ends of the bias range. Tables are made at five process and temperature pairs.
-     - op bench at every corner (exists, prints the tail drops). Open: pair margins in the op bench (benches) and the crossings study.
+     - op bench at every corner (exists). It prints the tail drops and the least VSD less VDSAT of the pair, the tail devices and the follower current sources, which own rows with goals hold to at least 0.1 V. Open: the crossings study.
    * - 8
      - With ibias at 1.2 uA every branch scales, so the supply-current row fails at that crossing by construction.
      - crossings, release
@@ -59,7 +59,7 @@ Findings of the first review
      - THD in the weak-inversion limit is 17 dB pessimistic and would push Rs to 38 kohm.
      - binding row (noise), through the sizer
      - x is taken from the pair's gm/ID in the tables, and the estimate is calibrated once against the thd bench at ss_cold.
-     - Open: thd bench (benches), calibration test (sizer).
+     - thd bench at every corner (exists, -62.1 dB at ss_cold and -59.0 dB at ff_hot_low on the first cut, so case 14 stands). Open: calibration test (sizer).
    * - 10
      - Gain spread of about plus or minus 1.05 dB over the corners, so a typical gain inside plus or minus 0.5 dB of 10 dB can leave the window.
      - binding row (gain)
@@ -84,7 +84,7 @@ Cases of the second review
      - Fix
      - Covered by
    * - 12
-     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias (``tests/cases/two_diode_bias.patch`` applied, ``signoff run signoff/alpf.toml --only spec,goals`` at commit 118881a), the tail cascode keeps 12 mV at tt, 4.1 mV at ss_cold and under 0.1 V at five of the six corners. The tail mirror device then takes the whole drop (1.1 V to 2.0 V), and the supply current stays at 17.0 uA at every corner of the same run, so the tail current holds. What this costs in supply rejection is not measured yet (psrr bench, benches).
+     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias (``tests/cases/two_diode_bias.patch`` applied, ``signoff run signoff/alpf.toml --only spec,goals`` at commit 118881a), the tail cascode keeps 12 mV at tt, 4.1 mV at ss_cold and under 0.1 V at five of the six corners. The tail mirror device then takes the whole drop (1.1 V to 2.0 V), and the supply current stays at 17.0 uA at every corner of the same run, so the tail current holds. The psrr bench on the same patched copy (commit 4454b3c) gives 62.2 dB at ss_cold and 66.2 dB at tt, against 78.6 dB and 78.8 dB with the low-voltage cascode.
      - binding rows (PSRR, headroom)
      - A low-voltage cascode in the reference branch. The reference device's gate sits on its cascode's drain, and an rppd of 300 kohm sets the cascode gates 0.3 V lower, so the mirror devices keep about 0.45 V.
      - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by the patch, the same run fails the cascode goal at 4.1 mV (ss_cold).
@@ -123,3 +123,28 @@ The sweeps of the characterisation and a second simulation of points between the
      - sizer (headroom and output resistance at the top of the VDS range)
      - None yet. Both are listed misses in ``signoff/pending``. A VDS node near 2.9 V would mend the first at an eighth more table size.
      - ``test_lookup_between_grid_points_against_ngspice`` (cases ``lookup_pmos_vds_2v9``, ``lookup_nmos_vds_2v9``, ``lookup_pmos_plateau``)
+
+Cases found with the benches
+----------------------------
+
+The benches of every row, run at the six corners on the first-cut schematic (``reports/alpf/first_cut.md``), found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Operating points at ngspice's default tolerances. A ``.nodeset`` on ``ibias`` alone moved the integrated noise at ss_hot_rc_low from 7.2416 to 7.2261 uVrms (0.2%) and the tail headroom by 0.3 mV, because the solver stops anywhere inside reltol of 1e-3 and the two starts end at different points. On a row that the sizer works to within 1%, that is a fifth of the margin.
+     - binding row (noise), prediction check
+     - The shared include sets reltol to 1e-5 and vntol to 1e-8. Both starts then give 7.2412 uVrms.
+     - ``signoff sim signoff/alpf.toml noise --corner ss_hot_rc_low --schematic`` on the benches of commit 4454b3c, run once with and without the ``.nodeset`` line and once more without the option line. No test holds it.
+   * - 23
+     - Supply rejection of the low-voltage cascode reference. By the specification's figure, with the magnitudes of both supply gains added, the first cut gives 78.6 to 78.9 dB at the six corners, not the 96 to 98 dB that finding 5 gives for cascode gates referred to VDD. Both outputs move together, so the figure is set by the common-mode change of the tail current through RL, and the tail mirror device keeps only 0.12 to 0.19 V above VDSAT. The two-diode bias of case 12 gives 62.2 to 91.0 dB.
+     - margin (PSRR)
+     - None needed, because the row of 50 dB is met by 28.6 dB. The sizer is not to count on more than the measured figure.
+     - psrr bench at every corner, ``test_psrr_against_hand_calculation`` for the bench's arithmetic.
