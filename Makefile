@@ -1,30 +1,47 @@
-PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/.installed
 JOBS ?= 8
 PRIMITIVES := prim_hvpmos prim_hvnmos prim_rppd prim_cmim
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
+SIZING := blocks/alpf/sizing.toml
 
-.PHONY: all layout test pytest signoff tables figures lock clean
+.PHONY: all layout schematic test pytest signoff tables figures lock clean
 
-all: layout
+all: layout schematic
+
+# the environment is made on first use, with the test and plot extras
+$(INSTALLED): pyproject.toml
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
+	touch $@
 
 layout: $(GDS)
 
-build/gds/%.gds: binsize/layout/*.py
+build/gds/%.gds: binsize/layout/*.py | $(INSTALLED)
 	$(PYTHON) -m binsize.layout.build build/gds $*
+
+# xschem writes no netlist and no message without its folder in HOME
+schematic: build/netlist/alpf.spice
+
+build/netlist/alpf.spice build/xschem/alpf.sch build/xschem/sizing.inc &: $(SIZING) binsize/xschem.py binsize/sizing.py | $(INSTALLED)
+	mkdir -p "$(HOME)/.xschem"
+	$(PYTHON) -m binsize.cli schematic alpf $(SIZING) --sch build/xschem/alpf.sch \
+		--include build/xschem/sizing.inc --netlist build/netlist/alpf.spice
 
 test: all pytest signoff
 
-pytest:
+pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/alpf.toml
 
 # the whole characterisation (reports/characterisation.md); not part of all or test
-tables:
+tables: | $(INSTALLED)
 	$(PYTHON) -m binsize.cli characterise -j $(JOBS)
 
-figures:
+figures: | $(INSTALLED)
 	$(PYTHON) -m binsize.figures --tables data/gmid --out doc/figures
 
 lock:

@@ -1,20 +1,42 @@
 """binsize command line."""
 
+import importlib
 import sys
 
 COMMANDS = {
-    "characterise": "gm/ID tables of the hv devices from batch ngspice",
+    "characterise": ("gm/ID tables of the hv devices from batch ngspice", "binsize.characterise"),
+    "schematic": ("xschem schematic and netlist of a stage from its sizing", "binsize.xschem"),
 }
 
 
+def usage():
+    lines = ["usage: binsize COMMAND [OPTIONS]", "", "commands:"]
+    lines += [f"  {name:14} {about}" for name, (about, _) in COMMANDS.items()]
+    lines += ["", "binsize COMMAND --help gives the options of a command."]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in COMMANDS:
-        lines = [f"  {name:14} {about}" for name, about in COMMANDS.items()]
-        raise SystemExit("usage: binsize COMMAND [OPTIONS]\n" + "\n".join(lines))
-    if argv[0] == "characterise":
-        from . import characterise
-        characterise.main(argv[1:])
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] in (["-h"], ["--help"]):
+        sys.stdout.write(usage())
+        raise SystemExit(0)
+    if not argv:
+        sys.stderr.write(usage())
+        raise SystemExit(2)
+
+    name, rest = argv[0], argv[1:]
+    if name not in COMMANDS:
+        sys.stderr.write(f"binsize: unknown command '{name}', choose from {', '.join(COMMANDS)}\n\n" + usage())
+        raise SystemExit(2)
+
+    # each command's module is imported only when it is called, so one that is broken or
+    # unfinished leaves the others working
+    module = importlib.import_module(COMMANDS[name][1])
+    run = getattr(module, "main", None)
+    if run is None:
+        raise SystemExit(f"binsize: command '{name}' is not available ({module.__name__} has no main)")
+    run(rest)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 binsize manual
 ==============
 
-binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices and the lookup in its tables. The tables themselves are described in ``data/gmid/README.md``.
+binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices, the lookup in its tables, the sizing file and the schematic written from it, and the distortion post-processor of the benches. The tables themselves are described in ``data/gmid/README.md``.
 
 Characterisation
 ----------------
@@ -61,6 +61,120 @@ Besides the stored quantities, the lookup returns ``gm_id`` and the table's ``fl
 Along VGS the interpolation is PCHIP on the stored points, in a logarithmic domain for every quantity that spans decades. Across L (in ln L), VSB and VDS it is PCHIP on the two nodes at each side of the point. ``by_gm_id`` solves VGS at every node that it reads, at the lowest VGS above the peak of gm/ID where gm/ID falls to the value, and interpolates the nodes' quantities at that constant gm/ID. At a constant VGS the body effect moves the inversion level between the VSB nodes, which are 0.4 V apart, and the current off the nodes then misses by 5% to 14% in weak and moderate inversion (``test_fixed_vgs_across_vsb_misses``), so ``at`` takes VSB on a node only. The measured accuracy against ngspice is in ``reports/characterisation.md``.
 
 A request outside the table raises ``RangeError`` with the axis and its range, and so does a point where ID/W is below 1e-11 A/um. A missing, garbled or damaged archive, or one of another device or corner than asked for, raises ``TableError``.
+
+Commands
+--------
+
+``binsize COMMAND --help`` describes each command. A wrong command or argument prints the usage and exits with status 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Does
+   * - ``binsize characterise``
+     - gm/ID tables of both devices from batch ngspice
+   * - ``binsize schematic alpf [SIZING]``
+     - the xschem schematic of the stage from a sizing file, and its netlist
+
+Sizing file
+-----------
+
+A sizing file holds every size and current of the alpf stage and is the one source of them. ``blocks/alpf/sizing.toml`` is the committed sizing, at present the first cut. Sizes are in um, currents in uA and voltages in V, each key named with its unit. Every key listed below is required, except ``about`` and the optional resistor ``rppd.mirror_source``. An unknown key, a missing key, a value that is not a positive number, a size below the kit's minimum or a mirror that does not carry its stated current stops every command that reads the file, with a message that names the key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Meaning
+   * - ``stage``
+     -
+     - ``"alpf"``
+   * - ``about``
+     -
+     - free text, for example where the sizes came from
+   * - ``bias.ibias_ua``
+     - uA
+     - current into the reference branch, the nominal 1 uA of the ``ibias`` pin
+   * - ``bias.follower_ua``
+     - uA
+     - current of each source follower
+   * - ``bias.tail_ua``
+     - uA
+     - current of the pair's tail
+   * - ``bias.vin_dc_v``
+     - V
+     - DC level of the input pins, set by the sensor's bias resistors outside the stage
+   * - ``mos.CLASS.w_um``
+     - um
+     - total width of one unit, all fingers together
+   * - ``mos.CLASS.l_um``
+     - um
+     - channel length
+   * - ``mos.CLASS.fingers``
+     -
+     - fingers of one unit (``ng``), at least 0.3 um wide each
+   * - ``mos.CLASS.units``
+     -
+     - parallel units (``m``)
+   * - ``rppd.CLASS.w_um``, ``rppd.CLASS.l_um``
+     - um
+     - width and length of one rppd body, at least 0.5 um each
+   * - ``cmim.pole.w_um``, ``cmim.pole.l_um``
+     - um
+     - sides of CL, at least 1.14 um and at most 5625 um2 in area
+
+Every device is sg13_hv_pmos. The device classes and the instances that they size are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Instances
+     - Role
+   * - ``mos.reference``
+     - MR
+     - reference device of the gate line ``pg``, carries ``ibias_ua``
+   * - ``mos.reference_cascode``
+     - MRC
+     - reference cascode, its gate on ``ibias``
+   * - ``mos.follower``
+     - M1, M2
+     - source followers, each with its bulk on its source
+   * - ``mos.follower_source``, ``mos.follower_cascode``
+     - M3, M4 and M3C, M4C
+     - current sources of the followers and their cascodes
+   * - ``mos.pair``
+     - M5, M6
+     - differential pair, each with its bulk on its source
+   * - ``mos.tail_source``, ``mos.tail_cascode``
+     - M7 and M8
+     - tail current source and its cascode
+   * - ``rppd.degeneration``
+     - R1, R2
+     - Rs, from the tail to each pair source
+   * - ``rppd.load``
+     - R3, R4
+     - RL, from each output to VSS
+   * - ``rppd.bias``
+     - R5
+     - drops the cascode gates below the reference gate
+   * - ``rppd.mirror_source``
+     - RSR, RS3, RS4, RS7 (optional)
+     - one rppd in series with the source of every device of the gate line, the reference included
+   * - ``cmim.pole``
+     - C1
+     - CL, between the outputs
+
+The mirror devices (``follower_source``, ``tail_source``) must have the reference's length and finger width, and so must the cascodes (``follower_cascode``, ``tail_cascode``) against the reference cascode, and their width times units against the reference branch must equal the ratio of their current to ``ibias_ua`` within 0.1%. A source resistor in the gate line is written with as many units as its device, so that every device drops the same voltage. A resistor in some of the mirror sources alone would change their currents with the corner, because the low-voltage cascode pins the cascode sources.
+
+Schematic
+---------
+
+``binsize schematic alpf [SIZING]`` checks the sizing and writes ``blocks/alpf/alpf.sch`` with the kit's xschem symbols (sg13_hv_pmos, rppd, cap_cmim) joined by net labels, the benches' include ``blocks/alpf/benches/sizing.inc`` with the sizing's ``vin_dc``, and xschem's netlist of the schematic, ``build/netlist/alpf.spice``, which signoff simulates as the stage. xschem runs in batch with the kit's ``xschemrc`` and writes the schematic as a ``.subckt`` with the pins in the order of ``alpf.sym``. ``--sch``, ``--include`` and ``--netlist`` write elsewhere. Nothing is written unless the sizing is sound and xschem netlists the schematic. A missing xschem, a failing xschem or a symbol that it cannot find stops the command with xschem's message.
+
+``make`` writes the schematic and the include into ``build/xschem`` from the committed sizing, and signoff's ``rebuilt`` check holds the committed files equal to them. After a change of the sizing, ``binsize schematic alpf`` writes the committed files again. The symbol ``blocks/alpf/alpf.sym`` is drawn by hand and kept.
 
 Distortion
 ----------

@@ -84,10 +84,10 @@ Cases of the second review
      - Fix
      - Covered by
    * - 12
-     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias (``tests/cases/two_diode_bias.patch`` applied, ``signoff run signoff/alpf.toml --only spec,goals`` at commit 118881a), the tail cascode keeps 12 mV at tt, 4.1 mV at ss_cold and under 0.1 V at five of the six corners. The tail mirror device then takes the whole drop (1.1 V to 2.0 V), and the supply current stays at 17.0 uA at every corner of the same run, so the tail current holds. The psrr bench on the same patched copy (commit 4454b3c) gives 62.2 dB at ss_cold and 66.2 dB at tt, against 78.6 dB and 78.8 dB with the low-voltage cascode.
+     - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias (``tests/cases/two_diode_bias.patch`` applied, ``signoff run signoff/alpf.toml --only spec,goals`` at commit 118881a), the tail cascode keeps 12 mV at tt, 4.1 mV at ss_cold and under 0.1 V at five of the six corners. The tail mirror device then takes the whole drop (1.1 V to 2.0 V), and the supply current stays at 17.0 uA at every corner of the same run, so the tail current holds. The psrr bench on the same patched copy (commit 4454b3c) gives 62.2 dB at ss_cold and 66.2 dB at tt, against 78.6 dB and 78.8 dB with the low-voltage cascode. Since the stage is written from its sizing file, the patch changes the writer and the sizing, and gives the same 4.1 mV and 62.2 dB.
      - binding rows (PSRR, headroom)
      - A low-voltage cascode in the reference branch. The reference device's gate sits on its cascode's drain, and an rppd of 300 kohm sets the cascode gates 0.3 V lower, so the mirror devices keep about 0.45 V.
-     - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by the patch, the same run fails the cascode goal at 4.1 mV (ss_cold).
+     - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by the patch, the same run fails the cascode goal at 4.1 mV (ss_cold). ``test_two_diode_bias_patch_starves_the_tail_cascode`` applies the patch to a copy and holds the tail cascode under 50 mV at tt.
 
 Cases found in characterisation
 -------------------------------

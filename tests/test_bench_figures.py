@@ -6,13 +6,14 @@ import numpy as np
 import pytest
 
 from binsize import ngspice, thd
-from tests.test_benches import BENCHES, CASES, ROOT, bench_copy
+from tests.test_benches import CASES, bench_copy, stage_path
 
 
-def first_cut_copy(tmp_path, bench):
-    deck = bench_copy(tmp_path, bench, "resistor_stage.spice")
-    shutil.copy(ROOT / "blocks" / "alpf" / "alpf.spice", tmp_path / "alpf.spice")
-    return deck
+@pytest.fixture
+def first_cut_copy(stage_netlist):
+    def copy(tmp_path, bench):
+        return bench_copy(tmp_path, bench, stage_netlist)
+    return copy
 
 
 def series_capacitance(c, r, f):
@@ -23,7 +24,7 @@ def series_capacitance(c, r, f):
 def test_cin_against_hand_calculation(tmp_path, swap):
     deck = bench_copy(tmp_path, "cin", "capacitor_stage.spice")
     if swap:
-        stand_in = tmp_path / "alpf.spice"
+        stand_in = stage_path(tmp_path)
         text = stand_in.read_text()
         text = text.replace("cp inp vss", "cp inn vss").replace("rn inn mid", "rn inp mid")
         stand_in.write_text(text)
@@ -41,13 +42,13 @@ def test_psrr_against_hand_calculation(tmp_path):
 @pytest.mark.parametrize("output_offset, input_offset", [("6m", 2.0), ("-6m", -2.0)])
 def test_offset_keeps_its_sign(tmp_path, output_offset, input_offset):
     deck = bench_copy(tmp_path, "offset", "offset_stage.spice")
-    stand_in = tmp_path / "alpf.spice"
+    stand_in = stage_path(tmp_path)
     stand_in.write_text(stand_in.read_text().replace("standin_offset=6m", f"standin_offset={output_offset}"))
     values = ngspice.run(deck, ["vos_mv"])
     assert values["vos_mv"] == pytest.approx(input_offset, rel=0.01)
 
 
-def test_noise_total_against_trapezoidal_integration(tmp_path):
+def test_noise_total_against_trapezoidal_integration(tmp_path, first_cut_copy):
     deck = first_cut_copy(tmp_path, "noise")
     values = ngspice.run(deck, ["vn_uvrms", "vn_1k_nv"])
     table = np.loadtxt(deck.parent / "noise_density.dat", skiprows=1)
@@ -59,7 +60,7 @@ def test_noise_total_against_trapezoidal_integration(tmp_path):
     assert values["vn_1k_nv"] == pytest.approx(np.interp(1e3, frequency, density) * 1e9, rel=0.01)
 
 
-def headroom_figures(folder, difference):
+def headroom_figures(first_cut_copy, folder, difference):
     deck = first_cut_copy(folder, "op")
     shutil.copy(CASES / "headroom_devices.sp", deck.parent)
     sensor = deck.parent / "sensor.inc"
@@ -71,12 +72,12 @@ def headroom_figures(folder, difference):
 
 # a dc difference at the pins unbalances the pair and the follower current sources, so the least
 # device moves from one side to the other
-def test_headroom_is_least_of_its_devices_in_both_orders(tmp_path):
+def test_headroom_is_least_of_its_devices_in_both_orders(tmp_path, first_cut_copy):
     sides = []
     for difference in ("20m", "-20m"):
         folder = tmp_path / difference
         folder.mkdir()
-        bench, device = headroom_figures(folder, difference)
+        bench, device = headroom_figures(first_cut_copy, folder, difference)
         assert abs(device["m5_v"] - device["m6_v"]) > 0.05
         assert bench["pair_headroom_v"] == pytest.approx(min(device["m5_v"], device["m6_v"]), abs=1e-6)
         assert bench["tail_headroom_v"] == pytest.approx(min(device["m7_v"], device["m8_v"]), abs=1e-6)
@@ -99,7 +100,7 @@ def test_thd_floor_on_linear_stand_in(tmp_path):
 
 
 # ngspice's own fourier of the last period, on the same waveform of the first cut at tt
-def test_thd_against_ngspice_fourier(tmp_path):
+def test_thd_against_ngspice_fourier(tmp_path, first_cut_copy):
     deck = first_cut_copy(tmp_path, "thd")
     text = deck.read_text()
     assert "wrdata thd.dat vout\n" in text

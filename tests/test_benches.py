@@ -11,14 +11,19 @@ BENCHES = ROOT / "blocks" / "alpf" / "benches"
 CASES = ROOT / "tests" / "cases"
 
 
+def stage_path(tmp_path):
+    return tmp_path / "build" / "netlist" / "alpf.spice"
+
+
 def bench_copy(tmp_path, bench, stand_in):
-    """The bench and its include in a run folder, with a stand-in cell as ../alpf.spice."""
-    folder = tmp_path / "benches"
-    folder.mkdir()
+    """The bench and its includes in a run folder, with a stand-in cell where the stage's netlist goes."""
+    folder = tmp_path / "blocks" / "alpf" / "benches"
+    folder.mkdir(parents=True)
     shutil.copy(BENCHES / f"{bench}.sp", folder)
     for include in BENCHES.glob("*.inc"):
         shutil.copy(include, folder)
-    shutil.copy(CASES / stand_in, tmp_path / "alpf.spice")
+    stage_path(tmp_path).parent.mkdir(parents=True)
+    shutil.copy(stand_in if isinstance(stand_in, pathlib.Path) else CASES / stand_in, stage_path(tmp_path))
     return folder / f"{bench}.sp"
 
 
@@ -102,7 +107,7 @@ def test_stage_without_tail_nodes_fails(tmp_path):
 
 def test_garbled_deck_fails(tmp_path):
     deck = bench_copy(tmp_path, "ac", "divider_stage.spice")
-    (deck.parent.parent / "alpf.spice").write_text(".subckt alpf inp inn outp outn ibias vdd vss\nq1 inp inn outp nomodel\n.ends alpf\n")
+    stage_path(tmp_path).write_text(".subckt alpf inp inn outp outn ibias vdd vss\nq1 inp inn outp nomodel\n.ends alpf\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, ["gain_1k_db"])
 

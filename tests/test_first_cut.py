@@ -4,18 +4,16 @@ import shutil
 import pytest
 
 from binsize import ngspice
-from tests.test_benches import BENCHES, ROOT
+from tests.test_benches import BENCHES, bench_copy
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
+def figures(tmp_path_factory, stage_netlist):
     folder = tmp_path_factory.mktemp("first_cut")
-    (folder / "benches").mkdir()
-    for name in ("devices.sp", "ac.sp", "stage.inc", "sensor.inc"):
-        shutil.copy(BENCHES / name, folder / "benches" / name)
-    shutil.copy(ROOT / "blocks" / "alpf" / "alpf.spice", folder / "alpf.spice")
-    found = ngspice.run(folder / "benches" / "devices.sp", ["follower_gm_id", "pair_gm_us", "follower_gain"])
-    return found | ngspice.run(folder / "benches" / "ac.sp", ["gain_1k_db", "bw_hz"])
+    devices = bench_copy(folder, "devices", stage_netlist)
+    found = ngspice.run(devices, ["follower_gm_id", "pair_gm_us", "follower_gain"])
+    shutil.copy(BENCHES / "ac.sp", devices.parent)
+    return found | ngspice.run(devices.parent / "ac.sp", ["gain_1k_db", "bw_hz"])
 
 
 # the datasheet's hand calculation, with the gm of the pair from the operating point

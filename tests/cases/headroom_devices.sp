@@ -3,7 +3,7 @@ alpf headroom of each device from its own reported VSD and VDSAT
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
-.include ../alpf.spice
+.include ../../../build/netlist/alpf.spice
 .include stage.inc
 .include sensor.inc
 

@@ -3,7 +3,7 @@ alpf input capacitance with the pins driven differentially
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
-.include ../alpf.spice
+.include ../../../build/netlist/alpf.spice
 .include stage.inc
 
 vinp inp 0 dc {vin_dc} ac 0.5

@@ -3,7 +3,7 @@ alpf input-referred offset of one mismatch sample
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
-.include ../alpf.spice
+.include ../../../build/netlist/alpf.spice
 .include stage.inc
 .include sensor.inc
 

@@ -3,7 +3,7 @@ alpf supply rejection at 1 kHz
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
-.include ../alpf.spice
+.include ../../../build/netlist/alpf.spice
 .include stage.inc
 .include sensor.inc
 

@@ -1,6 +1,8 @@
 * supply, bias, stage and load shared by the alpf benches
 
-.param vin_dc=0.3 ibias_dc=1u sig_ac=1 vdd_ac=0
+* vin_dc of the sizing
+.include sizing.inc
+.param ibias_dc=1u sig_ac=1 vdd_ac=0
 
 * supply and bias
 vdd vdd 0 dc {vdd} ac {vdd_ac}

@@ -3,7 +3,7 @@ alpf harmonic distortion at 1 kHz, 100 mVpp differential at the pins
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
-.include ../alpf.spice
+.include ../../../build/netlist/alpf.spice
 .include stage.inc
 
 vinp inp 0 dc {vin_dc} sin({vin_dc} 25m 1k)

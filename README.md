@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds every netlist and layout from source into `build/`. `make test` runs the tests and then `signoff run signoff/alpf.toml`. The gm/ID tables in `data/gmid` are generated files, remade by `make tables` (`binsize characterise`, timed in `reports/characterisation.md`) and not in CI. `make figures` draws the device plots in `doc/figures` from them.
+`make` creates a Python environment in `.venv` on first use and installs the project into it with its test and plot extras, writes the stage's xschem schematic and netlist from its sizing file, and draws the layouts into `build/`. `make test` runs the tests and then `signoff run signoff/alpf.toml`. The gm/ID tables in `data/gmid` are generated files, remade by `make tables` (`binsize characterise`, timed in `reports/characterisation.md`) and not in CI. `make figures` draws the device plots in `doc/figures` from them.
 
 ## Tools
 
@@ -21,9 +21,9 @@ The project needs ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit un
 
 | Path | Contents |
 |---|---|
-| `binsize/` | the Python package (ngspice runs, characterisation, table lookup, plots, layout primitives) |
+| `binsize/` | the Python package (ngspice runs, characterisation, table lookup, plots, sizing files, the schematic writer, the distortion post-processor, layout primitives) |
 | `data/gmid/` | generated gm/ID tables of both devices at five corners |
-| `blocks/alpf/` | the stage's schematic and testbenches |
+| `blocks/alpf/` | the stage's sizing file, the schematic written from it, its symbol and its testbenches |
 | `blocks/prim/` | one-device schematics of the layout primitives |
 | `signoff/` | the sign-off configuration, copies of the locked limits, the open list |
 | `doc/` | datasheet, design review, the tool's manual and the device plots |
