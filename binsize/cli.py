@@ -6,6 +6,7 @@ import sys
 COMMANDS = {
     "characterise": ("gm/ID tables of the hv devices from batch ngspice", "binsize.characterise"),
     "schematic": ("xschem schematic and netlist of a stage from its sizing", "binsize.xschem"),
+    "verify": ("the stage model against ngspice on sizing files", "binsize.verify"),
 }
 
 

@@ -1,7 +1,7 @@
 binsize manual
 ==============
 
-binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices, the lookup in its tables, the sizing file and the schematic written from it, and the distortion post-processor of the benches. The tables themselves are described in ``data/gmid/README.md``.
+binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices, the lookup in its tables, the sizing file and the schematic written from it, the stage model and its check against ngspice, and the distortion post-processor of the benches. The tables themselves are described in ``data/gmid/README.md``.
 
 Characterisation
 ----------------
@@ -76,6 +76,8 @@ Commands
      - gm/ID tables of both devices from batch ngspice
    * - ``binsize schematic alpf [SIZING]``
      - the xschem schematic of the stage from a sizing file, and its netlist
+   * - ``binsize verify alpf [SIZING...]``
+     - the stage model against ngspice on sizing files
 
 Sizing file
 -----------
@@ -175,6 +177,66 @@ Schematic
 ``binsize schematic alpf [SIZING]`` checks the sizing and writes ``blocks/alpf/alpf.sch`` with the kit's xschem symbols (sg13_hv_pmos, rppd, cap_cmim) joined by net labels, the benches' include ``blocks/alpf/benches/sizing.inc`` with the sizing's ``vin_dc``, and xschem's netlist of the schematic, ``build/netlist/alpf.spice``, which signoff simulates as the stage. xschem runs in batch with the kit's ``xschemrc`` and writes the schematic as a ``.subckt`` with the pins in the order of ``alpf.sym``. ``--sch``, ``--include`` and ``--netlist`` write elsewhere. Nothing is written unless the sizing is sound and xschem netlists the schematic. A missing xschem, a failing xschem or a symbol that it cannot find stops the command with xschem's message.
 
 ``make`` writes the schematic and the include into ``build/xschem`` from the committed sizing, and signoff's ``rebuilt`` check holds the committed files equal to them. After a change of the sizing, ``binsize schematic alpf`` writes the committed files again. The symbol ``blocks/alpf/alpf.sym`` is drawn by hand and kept.
+
+Stage model
+-----------
+
+``binsize.stages.alpf.evaluate(stage, corner)`` predicts the alpf stage of a checked sizing at one corner of the specification, from the gm/ID tables of the hv PMOS at that corner's process and temperature and from the kit's rppd and cap_cmim parameters at its resistor and capacitor corners. The corners are read from ``signoff/alpf.limits.toml``.
+
+Every branch current is the sizing's, because each mirror and cascode has its reference's length and current density. The operating point is iterated until no VSD or VSB moves by more than 10 uV: each device class is solved for the gm/ID at which its width carries its current, at its own VDS and VSB, and the node voltages follow from the VSGs down the chain (reference, cascode gates, follower sources, pair sources, tail, outputs). The rppd resistance is the r3_cmc body (the drawn width plus 6 nm in the subcircuit and 6 nm in the model, and the sheet resistance and temperature coefficients of the corner) plus 35 ohm um at each end. Its flicker noise is r3_cmc's, kfn (I/W)^afn W/L at the DC current, so Rs and RL carry flicker noise that grows with their current.
+
+The gain at 1 kHz is A_sf Gm RL' with the pole, where A_sf = gm1/(gm1 + gds1 + the output conductance of the cascoded source), Gm = gm5/(1 + gm5 Rs) and RL' is RL with the pair's output conductance. The input capacitance is Cgd1 + (1 - A_sf)(Cgs1 + Cgb1). The THD estimate is x^2/(12 D^3) with x = (gm/ID)5 A_sf 25 mV and D = 1 + gm5 Rs, uncalibrated.
+
+Noise is referred to the sensor source ``vsig`` and reported by contributor, integrated from 100 Hz to 10 kHz and as a density at 1 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Referred as
+   * - ``followers``
+     - drain current noise of M1 and M2 over the conductance of the follower source (gm1 + gds1 + the source's output conductance), times (Cm + Cgd + Cgs + Cgb)/(A_sf Cm), the capacitive factor at the follower's own W and L
+   * - ``follower_sources``
+     - drain current noise of M3 and M4, and of their cascodes through the cascode's degeneration, with the same factor, because the current moves the follower source like the follower's own noise
+   * - ``pair``
+     - drain current noise of M5 and M6 over gm5 squared, through the follower and the input divider
+   * - ``degeneration``, ``load``
+     - thermal and flicker noise of Rs (referred one to one to the pair's input) and of RL (through the pair's Gm RL')
+   * - ``sensor_resistors``
+     - current noise of the two 1 Tohm resistors over (2 pi f Cm) squared
+   * - ``reference``
+     - zero, because the reference and the tail are common to both sides
+
+A request outside the tables raises ``RangeError`` with the axis and the range, for a length off the L axis and for a current density that no VGS of the table reaches. An operating point that leaves a device without VSD, or one that does not settle in 30 passes, raises ``ModelError``. One corner takes 2 to 3 s.
+
+Prediction check
+----------------
+
+``binsize verify alpf [SIZING...]`` writes the netlist of every sizing through the schematic writer, runs the devices, ac, noise and noise_split benches at tt, the devices bench also at ss_hot_rc_low and ff_cold_rc_high, and the noise bench at ss_hot_rc_low, each in its own folder under ``--runs`` (``build/verify``). It compares the model with ngspice in these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corners
+     - Fails beyond 10%
+   * - gm of M1 to M6
+     - tt
+     - yes
+   * - gain at 1 kHz (V/V)
+     - tt
+     - yes
+   * - integrated noise (uVrms)
+     - tt
+     - yes
+   * - currents of MR, M3, M4, M7 and the supply
+     - tt, ss_hot_rc_low, ff_cold_rc_high
+     - yes
+   * - integrated noise (uVrms)
+     - ss_hot_rc_low
+     - no, reported and listed
+
+With no sizing named, it checks the committed sizing and the off-optimum sizings in ``tests/cases/`` (follower area halved, a follower of a sixth of its area, tail current raised by half, Rs lowered by 30%, and noisy follower current sources). ``--report`` writes every figure with both values and the contributors at 1 kHz beside ngspice's per-device densities, with the command and the commit. The command exits with status 1 and names every figure that differs by more than 10%.
 
 Distortion
 ----------

@@ -25,5 +25,19 @@ let bias_drop_v = v(xdut.pg) - v(ibias)
 let output_v = v(outp)
 let mirror_vdsat_v = @n.xdut.xm7.nsg13_hv_pmos[vdss]
 print vsg_reference_v vsg_cascode_v bias_drop_v output_v mirror_vdsat_v
+
+* gm of the signal path and the branch currents
+let m1_gm = @n.xdut.xm1.nsg13_hv_pmos[gm]
+let m2_gm = @n.xdut.xm2.nsg13_hv_pmos[gm]
+let m3_gm = @n.xdut.xm3.nsg13_hv_pmos[gm]
+let m4_gm = @n.xdut.xm4.nsg13_hv_pmos[gm]
+let m5_gm = @n.xdut.xm5.nsg13_hv_pmos[gm]
+let m6_gm = @n.xdut.xm6.nsg13_hv_pmos[gm]
+let mr_id = abs(@n.xdut.xmr.nsg13_hv_pmos[ids])
+let m3_id = abs(@n.xdut.xm3.nsg13_hv_pmos[ids])
+let m4_id = abs(@n.xdut.xm4.nsg13_hv_pmos[ids])
+let m7_id = abs(@n.xdut.xm7.nsg13_hv_pmos[ids])
+let idd = -i(vdd)
+print m1_gm m2_gm m3_gm m4_gm m5_gm m6_gm mr_id m3_id m4_id m7_id idd
 .endc
 .end

@@ -1,0 +1,98 @@
+import math
+import tomllib
+
+import pytest
+
+from binsize import lookup, ngspice, sizing, verify
+from binsize.stages import alpf
+from tests.noise_terms import current_source_term, follower_term
+from tests.test_benches import CASES, ROOT
+
+FIRST_CUT = ROOT / "blocks" / "alpf" / "sizing.toml"
+NOISY = CASES / "sizing_noisy_sources.toml"
+
+
+@pytest.fixture(scope="module")
+def first_cut():
+    return alpf.evaluate(sizing.load(FIRST_CUT), "tt")
+
+
+def edited(tmp_path, old, new):
+    text = FIRST_CUT.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# A_sf gm RL / D with the follower and pair values looked up at the model's own operating point
+def test_gain_against_hand_calculation(first_cut):
+    data = tomllib.loads(FIRST_CUT.read_text())
+    table = lookup.load("sg13_hv_pmos", "tt")
+    nodes = first_cut.nodes
+    follower = table.by_gm_id(first_cut.devices["M1"]["gm_id"], 1.5, nodes["fp"], 0.0, id=4e-6)
+    pair = table.by_gm_id(first_cut.devices["M5"]["gm_id"], 2.0, nodes["sp"] - nodes["outn"], 0.0, id=4e-6)
+    assert follower["w"] == pytest.approx(400, rel=1e-3) and pair["w"] == pytest.approx(200, rel=1e-3)
+
+    # rppd at 260 ohm/sq on the drawn width plus 12 nm, and 35 ohm um at each end
+    rs = 260 * data["rppd"]["degeneration"]["l_um"] / 1.012 + 70
+    rl = 260 * data["rppd"]["load"]["l_um"] / 1.012 + 70
+    follower_gain = follower["gm"] / (follower["gm"] + follower["gds"])
+    hand = follower_gain * pair["gm"] * rl / (1 + pair["gm"] * rs)
+    assert first_cut.gain == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("path", [FIRST_CUT, NOISY, CASES / "sizing_mirror_sources.toml"],
+                         ids=["first_cut", "noisy_sources", "mirror_sources"])
+def test_current_source_term_against_ngspice(tmp_path, path):
+    simulated = current_source_term(tmp_path, path)
+    model = alpf.evaluate(sizing.load(path), "tt").noise["follower_sources"]
+    assert model == pytest.approx(simulated["term"], rel=0.10)
+
+
+@pytest.mark.parametrize("width, length, fingers", [(400, 1.5, 20), (100, 5, 10)])
+def test_follower_term_against_a_follower_run(tmp_path, width, length, fingers):
+    path = edited(tmp_path, "[mos.follower]\nw_um = 400.0\nl_um = 1.5\nfingers = 20\n",
+                  f"[mos.follower]\nw_um = {width:.1f}\nl_um = {length}\nfingers = {fingers}\n")
+    model = alpf.evaluate(sizing.load(path), "tt").noise["followers"] / 2
+    assert model == pytest.approx(follower_term(tmp_path, width, length, fingers, 4e-6), rel=0.10)
+
+
+@pytest.mark.parametrize("corner, res, temperature", [("tt", "typ", 27), ("ss_hot_rc_low", "bcs", 85)])
+def test_rppd_against_a_single_resistor_run(tmp_path, corner, res, temperature):
+    deck = tmp_path / "rppd_noise.sp"
+    deck.write_text((CASES / "rppd_noise.sp").read_text().format(res=res, temperature=temperature, width=1,
+                                                                 length=76.9, current="4e-6"))
+    values = ngspice.run(deck, ["resistance", "density_1hz", "density_10khz"])
+    resistance, thermal, flicker = alpf.rppd({"w_um": 1.0, "l_um": 76.9}, alpf.corners()[corner], 4e-6)
+    assert resistance == pytest.approx(values["resistance"], rel=0.01)
+    assert thermal + flicker == pytest.approx(values["density_1hz"], rel=0.05)
+    assert thermal + flicker / 1e4 ** alpf.RPPD_BFN == pytest.approx(values["density_10khz"], rel=0.05)
+    assert flicker > 10 * thermal
+
+
+@pytest.mark.parametrize("ratio, within", [(1.101, False), (1.099, True), (0.899, False), (0.901, True)])
+def test_ten_percent_judgement(ratio, within):
+    assert verify.judge(ratio * 2.5, 2.5)[1] is within
+    assert verify.judge(ratio * 2.5, 2.5)[0] == pytest.approx(ratio - 1)
+
+
+def test_judgement_of_nothing_fails():
+    with pytest.raises(verify.VerifyError):
+        verify.judge(1.0, 0.0)
+    with pytest.raises(verify.VerifyError):
+        verify.judge(math.nan, 1.0)
+
+
+def test_length_outside_the_tables_fails(tmp_path):
+    path = edited(tmp_path, "[mos.pair]\nw_um = 200.0\nl_um = 2.0\n", "[mos.pair]\nw_um = 200.0\nl_um = 25.0\n")
+    with pytest.raises(lookup.RangeError, match=r"L = 25 um is outside 0.4 to 20 um"):
+        alpf.evaluate(sizing.load(path), "tt")
+
+
+# 4 uA in a 1/20 um pair device is more than the table holds at any VGS
+def test_current_density_outside_the_tables_fails(tmp_path):
+    path = edited(tmp_path, "[mos.pair]\nw_um = 200.0\nl_um = 2.0\nfingers = 10\n",
+                  "[mos.pair]\nw_um = 1.0\nl_um = 20.0\nfingers = 1\n")
+    with pytest.raises(lookup.RangeError, match=r"M5: ID/W = 4e-06 A/um is outside .* A/um"):
+        alpf.evaluate(sizing.load(path), "tt")
