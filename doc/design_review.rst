@@ -88,6 +88,31 @@ Cases of the second review
      - binding rows (PSRR, headroom)
      - A low-voltage cascode in the reference branch. The reference device's gate sits on its cascode's drain, and an rppd of 300 kohm sets the cascode gates 0.3 V lower, so the mirror devices keep about 0.45 V.
      - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by the patch, the same run fails the cascode goal at 4.1 mV (ss_cold). ``test_two_diode_bias_patch_starves_the_tail_cascode`` applies the patch to a copy and holds the tail cascode under 50 mV at tt.
+   * - 13
+     - Noise current at the follower source referred without the capacitive factor. A current injected there moves the source like the follower's own noise, so from the sensor it counts the same factor, 2.57 in power for the first cut. Without it the first cut's current sources are booked 2.6 times too low, and by the model's own figures the total is then only 3.8% low in rms (6.05 against 6.29 uVrms), so a 10% check passes.
+     - binding row (noise), prediction check
+     - The model refers the noise of M3, M4 and their cascodes (and of any source resistor under them) with the follower's factor. A sizing with noisy current sources (2/2.5 um mirrors, 53% of the noise power at tt) is one of the off-optimum sizings.
+     - ``test_current_source_term_against_ngspice``: the first cut with real and with ideal current sources gives a term of 4.79 uV2 at tt (12.2% of the power) against 4.82 from the model, and the noisy sizing 38.5 against 38.3 uV2. ``binsize verify alpf`` on ``sizing_noisy_sources.toml``: 8.547 uVrms from both.
+   * - 14
+     - THD constrained at ss_cold alone. The hot corners with bcs resistors bind, and the calibration of the estimate moves with the pair's size.
+     - binding row (THD)
+     - The sizer constrains the worst table corner, each with its own rppd value, and calibrates on the sized pair.
+     - thd bench at every corner (exists). The first cut gives -62.1 dB at ss_cold and -59.0 dB at ff_hot and ff_hot_low (``reports/alpf/first_cut.md``), so the case stands. Open: the calibration on the sized pair (sizer).
+   * - 15
+     - Gain at an ``ibias`` of 0.8 uA falls to 8.19 dB at ss_hot_rc_low, and six corners with a 20% bias range span more than the 3 dB window.
+     - crossings study
+     - The rows are stated at the nominal 1 uA. The 0.8 and 1.2 uA runs judge headroom only and report gain, noise and current.
+     - Open: crossings study (``binsize:alpf_crossings``).
+   * - 16
+     - A source resistor in the follower mirrors but not in the reference changes their current with the corner, because the low-voltage cascode pins the cascode source.
+     - binding row (supply current)
+     - The sizing format places ``rppd.mirror_source`` in every device of the gate line, the reference included, as many units as its device, so every drop is equal.
+     - ``test_mirror_source_resistor_in_every_gate_line_device``, ``test_mirror_source_drops_are_equal`` (equal drops within 1% and 17.0 uA). ``binsize verify alpf`` on ``sizing_mirror_sources.toml`` holds every branch current and the supply current at tt, ss_hot_rc_low and ff_cold_rc_high within 0.1% of the sizing, and gives 5.994 uVrms against 5.978 from ngspice, down from 6.274 for the first cut.
+   * - 17
+     - A floating-gate check at the table's width cannot expose a wrong capacitive factor (1.02 at 10 um against 1.71 at 400 um).
+     - prediction check (noise)
+     - The model computes the factor from the capacitances at the follower's own W and L.
+     - ``test_follower_term_against_a_follower_run``: one follower from the sensor at 4 uA gives 6.87 uV2 at 400/1.5 um and 13.4 uV2 at 100/5 um, against 7.00 and 14.2 from the model (+1.8% and +5.7%).
 
 Cases found in characterisation
 -------------------------------
@@ -148,3 +173,21 @@ The benches of every row, run at the six corners on the first-cut schematic (``r
      - margin (PSRR)
      - None needed, because the row of 50 dB is met by 28.6 dB. The sizer is not to count on more than the measured figure.
      - psrr bench at every corner, ``test_psrr_against_hand_calculation`` for the bench's arithmetic.
+
+Cases found with the model
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - An off-optimum sizing that moves nothing. The first cut's follower with its area halved (200/1.5 um) moves no figure of the prediction check by 10%: gm of M1 falls by 8.3%, and the noise by 0.4% (6.274 to 6.246 uVrms in ngspice), because the follower sits near the optimum of its capacitive factor. A model that ignored the follower's size would pass on it.
+     - prediction check
+     - A sixth of the area (60/1.5 um) is checked as well. It moves the noise by 18.6% (7.443 uVrms). The halved sizing stays in the set as specified.
+     - ``binsize verify alpf`` on ``sizing_follower_half_area.toml`` and ``sizing_follower_small.toml`` (``reports/alpf/prediction.md``).

@@ -21,6 +21,8 @@ The worst THD of ff_hot and ff_hot_low differ by 0.2 mdB, and ff_hot_low is the 
 
 The offset row (at most 5 mV as three standard deviations about the mean, stretch) was run with 40 mismatch samples at tt with fixed seeds 1 to 40. The samples give a mean of 0.014 mV, a standard deviation of 0.479 mV and a range of -0.816 to 1.015 mV, so the figure is 1.451 mV.
 
+Once the stage was netlisted by xschem from its sizing file (commit 1fc6460), the same benches gave every figure of the op, ac, noise, cin, thd and psrr benches at the six corners identical to the last printed digit. The offset samples differ, because ngspice draws the mismatch of each device in the order of the netlist's instances, which xschem writes in another order. The same seeds then give 1.506 mV (`signoff run signoff/alpf.toml --only spec` on the xschem netlist, before commit 1fc6460).
+
 ## Operating point
 
 The op bench prints the least VSD less VDSAT of the two pair devices, of the tail source and its cascode, and of the follower current sources and their cascodes. Every device is in saturation at every corner, so no operating point was mended. The tail source and the follower current sources keep the least margin, 0.124 V at ss_hot_rc_low, because the low-voltage cascode leaves the mirror devices about 0.45 V.
