@@ -6,7 +6,7 @@ PRIMITIVES := prim_hvpmos prim_hvnmos prim_rppd prim_cmim
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SIZING := blocks/alpf/sizing.toml
 
-.PHONY: all layout schematic test pytest signoff tables figures lock clean
+.PHONY: all layout schematic test pytest signoff tables figures size verify lock clean
 
 all: layout schematic
 
@@ -40,6 +40,14 @@ signoff: all
 # the whole characterisation (reports/characterisation.md); not part of all or test
 tables: | $(INSTALLED)
 	$(PYTHON) -m binsize.cli characterise -j $(JOBS)
+
+# the sizing of the stage and the model's check against ngspice, neither part of all or test
+size: | $(INSTALLED)
+	$(PYTHON) -m binsize.cli size alpf
+	$(PYTHON) -m binsize.cli schematic alpf
+
+verify: | $(INSTALLED)
+	$(PYTHON) -m binsize.cli verify alpf --report reports/alpf/prediction.md
 
 figures: | $(INSTALLED)
 	$(PYTHON) -m binsize.figures --tables data/gmid --out doc/figures

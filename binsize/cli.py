@@ -7,6 +7,7 @@ COMMANDS = {
     "characterise": ("gm/ID tables of the hv devices from batch ngspice", "binsize.characterise"),
     "schematic": ("xschem schematic and netlist of a stage from its sizing", "binsize.xschem"),
     "verify": ("the stage model against ngspice on sizing files", "binsize.verify"),
+    "size": ("sizing of a stage by scipy on its model", "binsize.size"),
 }
 
 

@@ -268,3 +268,79 @@ def load(device, corner, folder=None):
     """The table of one device at one corner, from data/gmid unless a folder is given."""
     folder = pathlib.Path(folder) if folder else DATA
     return Table(folder / f"{device}_{corner}.npz", device=device, corner=corner)
+
+
+class Grid:
+    """A table sampled again on the current density, for the sizer's fast lookups at a known W and ID.
+
+    Each node's curves are read on a fine VGS step and put on one axis of ln(ID/W), then the
+    interpolation is linear in ln L, VSB, VDS and ln(ID/W), in logarithms for the quantities that
+    span decades. A point off the density range of any node it reads gives RangeError.
+    """
+
+    NAMES = ("gm", "gds", "gmb", "vdsat", "cgg", "cgs", "cgd", "cgb", "thermal", "flicker", "vgs")
+    LOGARITHMIC = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "thermal", "flicker")
+    POINTS = 161
+    STEP = 0.005
+
+    def __init__(self, table):
+        from scipy.interpolate import RegularGridInterpolator
+
+        self.table = table
+        shape = tuple(table.axes[axis].size for axis in AXES)
+        count = int(round((table.vgs_range[1] - table.vgs_range[0]) / self.STEP)) + 1
+        vgs = np.linspace(*table.vgs_range, count)
+        currents = {node: table._physical("id", table.node_curve("id", node)(vgs)) for node in np.ndindex(shape)}
+        highest = max(float(current.max()) for current in currents.values())
+        self.density = np.linspace(np.log(table.minimum_id), np.log(highest), self.POINTS)
+        values = np.full(shape + (self.POINTS, len(self.NAMES)), np.nan)
+        for node, current in currents.items():
+            conducting = current >= table.minimum_id
+            density = np.log(current[conducting])
+            if density.size < 2 or not np.all(np.diff(density) > 0):
+                raise TableError(f"{table.path}: ID does not rise with VGS at node {node}")
+            for index, name in enumerate(self.NAMES):
+                if name == "vgs":
+                    curve = vgs[conducting]
+                else:
+                    curve = table._physical(name, table.node_curve(name, node)(vgs[conducting]))
+                if name in self.LOGARITHMIC:
+                    curve = np.log(np.maximum(curve, 1e-300))
+                values[node + (slice(None), index)] = np.interp(self.density, density, curve,
+                                                                left=np.nan, right=np.nan)
+        self.axes = (np.log(table.axes["l"]), table.axes["vsb"], table.axes["vds"], self.density)
+        self.interpolator = RegularGridInterpolator(self.axes, values, bounds_error=False, fill_value=np.nan)
+        self.logarithmic = np.array([name in self.LOGARITHMIC for name in self.NAMES])
+
+    def at(self, l, vsb, vds, width, current):
+        """Every quantity of a device of width (um) carrying current (A), scaled to its width."""
+        return self.many([(l, vsb, vds, width, current)])[0]
+
+    def many(self, devices):
+        """at() for a list of (l, vsb, vds, width, current) in one interpolation."""
+        points = []
+        for l, vsb, vds, width, current in devices:
+            self.table._bounds(l, vsb, vds)
+            if not (width > 0 and current > 0):
+                raise RangeError(f"{self.table._where()}: W = {width:g} um and ID = {current:g} A must be positive")
+            points.append((np.log(l), min(max(vsb, self.axes[1][0]), self.axes[1][-1]),
+                           min(max(vds, self.axes[2][0]), self.axes[2][-1]), np.log(current / width)))
+        values = self.interpolator(points)
+        found = []
+        for (l, vsb, vds, width, current), row in zip(devices, values):
+            if not np.all(np.isfinite(row)):
+                raise RangeError(f"{self.table._where()}: ID/W = {current / width:.4g} A/um is outside the range of "
+                                 f"the nodes around L = {l:g} um, VSB = {vsb:g} V, VDS = {vds:g} V")
+            row = np.where(self.logarithmic, np.exp(row), row)
+            device = dict(zip(self.NAMES, (float(value) for value in row)))
+            for name in self.LOGARITHMIC:
+                device[name] *= width
+            device.update(id=current, w=width, gm_id=device["gm"] / current, flicker_exponent=self.table.exponent)
+            found.append(device)
+        return found
+
+
+@functools.lru_cache(maxsize=None)
+def grid(device, corner, folder=None):
+    """The table of one device at one corner, sampled again on the current density."""
+    return Grid(load(device, corner, folder))

@@ -88,7 +88,9 @@ def check(data):
     """The sizing as plain dictionaries, or SizingError naming the first key that is wrong."""
     if not isinstance(data, dict):
         raise SizingError("not a table")
-    check_keys(data, "", ("stage", "about", "bias", "mos", "rppd", "cmim"))
+    check_keys(data, "", ("stage", "about", "bias", "mos", "rppd", "cmim", "predicted"))
+    if not isinstance(data.get("predicted", {}), dict):
+        raise SizingError("predicted: not a table")
     if data.get("stage") != "alpf":
         raise SizingError(f"stage: {data.get('stage')!r} is not alpf" if "stage" in data else "stage: missing")
     about = data.get("about", "")
@@ -124,7 +126,45 @@ def check(data):
             raise SizingError(f"mos.{name}.units: a ratio of {ratio:g} to mos.{reference} carries "
                               f"{ratio * bias['ibias_ua']:g} uA, not bias.{current} = {bias[current]:g} uA")
 
-    return {"stage": "alpf", "about": about, "bias": bias, "mos": devices, "rppd": resistors, "cmim": capacitors}
+    stage = {"stage": "alpf", "about": about, "bias": bias, "mos": devices, "rppd": resistors, "cmim": capacitors}
+    mirror_resistors(stage)
+    return stage
+
+
+# rppd at the typical sheet resistance: the body on the drawn width plus 12 nm, and 35 ohm um at each end
+RPPD_SHEET_OHM = 260.0
+RPPD_WIDTH_OFFSET_UM = 0.012
+RPPD_END_OHM_UM = 35.0
+GRID_UM = 0.01
+
+
+def rppd_typical(width, length):
+    return RPPD_SHEET_OHM * length / (width + RPPD_WIDTH_OFFSET_UM) + 2 * RPPD_END_OHM_UM / width
+
+
+def mirror_resistors(stage):
+    """The source resistor of every device of the gate line, or an empty dict without one.
+
+    rppd.mirror_source is the reference's resistor. Each mirror gets one of the same width whose
+    length gives the reference's resistance times the reference's units over its own, so that
+    every device drops the same voltage.
+    """
+    part = stage["rppd"].get("mirror_source")
+    if not part:
+        return {}
+    reference = stage["mos"]["reference"]["units"]
+    target = rppd_typical(part["w_um"], part["l_um"]) * reference
+    ends = 2 * RPPD_END_OHM_UM / part["w_um"]
+    found = {"reference": dict(part)}
+    for name in ("follower_source", "tail_source"):
+        resistance = target / stage["mos"][name]["units"]
+        length = round(round((resistance - ends) * (part["w_um"] + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM / GRID_UM)
+                       * GRID_UM, 6)
+        if length < MIN_RPPD_UM - 1e-9:
+            raise SizingError(f"rppd.mirror_source.l_um: {part['l_um']:g} um scales to {length:g} um in the "
+                              f"source of mos.{name}, below the kit's {MIN_RPPD_UM} um")
+        found[name] = {"w_um": part["w_um"], "l_um": length}
+    return found
 
 
 def load(path):

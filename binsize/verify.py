@@ -14,10 +14,10 @@ from .stages import alpf
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "blocks" / "alpf" / "benches"
 LIMIT = 0.10
-DEFAULT_SIZINGS = ("blocks/alpf/sizing.toml", "tests/cases/sizing_follower_half_area.toml",
-                   "tests/cases/sizing_follower_small.toml", "tests/cases/sizing_tail_up_half.toml",
-                   "tests/cases/sizing_rs_low.toml", "tests/cases/sizing_noisy_sources.toml",
-                   "tests/cases/sizing_mirror_sources.toml")
+DEFAULT_SIZINGS = ("blocks/alpf/sizing.toml", "tests/cases/first_cut.toml",
+                   "tests/cases/sizing_follower_half_area.toml", "tests/cases/sizing_follower_small.toml",
+                   "tests/cases/sizing_tail_up_half.toml", "tests/cases/sizing_rs_low.toml",
+                   "tests/cases/sizing_noisy_sources.toml", "tests/cases/sizing_mirror_sources.toml")
 BRANCH_CORNERS = ("tt", "ss_hot_rc_low", "ff_cold_rc_high")
 HOT = "ss_hot_rc_low"
 SIGNAL_DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6")

@@ -110,7 +110,7 @@ def devices(stage):
     """Every instance of a checked sizing: name, model, nets in pin order, and its parameters.
 
     With an rppd in the mirror sources, each device of the gate line gets one in series with its
-    source, as many units as the device, so that every drop is equal.
+    source, scaled to the device's units so that every drop is equal.
     """
     found = []
     for name, kind, (drain, gate, source, bulk) in STAGE_MOS:
@@ -119,14 +119,15 @@ def devices(stage):
         device = stage["mos"][kind]
         found.append({"name": name, "model": "sg13_hv_pmos", "class": kind, "nets": (drain, gate, source, bulk),
                       "w": device["w_um"], "l": device["l_um"], "ng": device["fingers"], "m": device["units"]})
-    parts = list(STAGE_RPPD)
-    if "mirror_source" in stage["rppd"]:
-        parts += [(f"RS{name[1:]}", "mirror_source", ("vdd", f"{name.lower()}_s")) for name in MIRROR_SOURCES]
-    for name, kind, nets in parts:
+    for name, kind, nets in STAGE_RPPD:
         part = stage["rppd"][kind]
-        units = stage["mos"][MIRROR_SOURCES[f"M{name[2:]}"]]["units"] if kind == "mirror_source" else 1
         found.append({"name": name, "model": "rppd", "class": kind, "nets": (*nets, "vss"),
-                      "w": part["w_um"], "l": part["l_um"], "m": units})
+                      "w": part["w_um"], "l": part["l_um"], "m": 1})
+    resistors = sizing.mirror_resistors(stage)
+    for device, kind in MIRROR_SOURCES.items() if resistors else ():
+        part = resistors[kind]
+        found.append({"name": f"RS{device[1:]}", "model": "rppd", "class": "mirror_source",
+                      "nets": ("vdd", f"{device.lower()}_s", "vss"), "w": part["w_um"], "l": part["l_um"], "m": 1})
     for name, kind, nets in STAGE_CMIM:
         part = stage["cmim"][kind]
         found.append({"name": name, "model": "cap_cmim", "class": kind, "nets": nets,

@@ -78,11 +78,13 @@ Commands
      - the xschem schematic of the stage from a sizing file, and its netlist
    * - ``binsize verify alpf [SIZING...]``
      - the stage model against ngspice on sizing files
+   * - ``binsize size alpf``
+     - the sizing of the stage by scipy on its model
 
 Sizing file
 -----------
 
-A sizing file holds every size and current of the alpf stage and is the one source of them. ``blocks/alpf/sizing.toml`` is the committed sizing, at present the first cut. Sizes are in um, currents in uA and voltages in V, each key named with its unit. Every key listed below is required, except ``about`` and the optional resistor ``rppd.mirror_source``. An unknown key, a missing key, a value that is not a positive number, a size below the kit's minimum or a mirror that does not carry its stated current stops every command that reads the file, with a message that names the key.
+A sizing file holds every size and current of the alpf stage and is the one source of them. ``blocks/alpf/sizing.toml`` is the committed sizing, written by ``binsize size alpf``, and ``tests/cases/first_cut.toml`` holds the first cut from the hand calculation. Sizes are in um, currents in uA and voltages in V, each key named with its unit. Every key listed below is required, except ``about``, the optional resistor ``rppd.mirror_source`` and the table ``predicted``, which the sizer writes for reading and which nothing reads back. An unknown key, a missing key, a value that is not a positive number, a size below the kit's minimum or a mirror that does not carry its stated current stops every command that reads the file, with a message that names the key.
 
 .. list-table::
    :header-rows: 1
@@ -164,12 +166,12 @@ Every device is sg13_hv_pmos. The device classes and the instances that they siz
      - drops the cascode gates below the reference gate
    * - ``rppd.mirror_source``
      - RSR, RS3, RS4, RS7 (optional)
-     - one rppd in series with the source of every device of the gate line, the reference included
+     - one rppd in series with the source of every device of the gate line, the reference included, given for the reference
    * - ``cmim.pole``
      - C1
      - CL, between the outputs
 
-The mirror devices (``follower_source``, ``tail_source``) must have the reference's length and finger width, and so must the cascodes (``follower_cascode``, ``tail_cascode``) against the reference cascode, and their width times units against the reference branch must equal the ratio of their current to ``ibias_ua`` within 0.1%. A source resistor in the gate line is written with as many units as its device, so that every device drops the same voltage. A resistor in some of the mirror sources alone would change their currents with the corner, because the low-voltage cascode pins the cascode sources.
+The mirror devices (``follower_source``, ``tail_source``) must have the reference's length and finger width, and so must the cascodes (``follower_cascode``, ``tail_cascode``) against the reference cascode, and their width times units against the reference branch must equal the ratio of their current to ``ibias_ua`` within 0.1%. ``rppd.mirror_source`` is the resistor in the reference's source. Each mirror gets one of the same width, with its length scaled so that its resistance at the typical corner is the reference's times the reference's units over the mirror's own, so that every device of the gate line drops the same voltage. A scaled length below the kit's 0.5 um stops the command. A resistor in some of the mirror sources alone would change their currents with the corner, because the low-voltage cascode pins the cascode sources.
 
 Schematic
 ---------
@@ -237,6 +239,60 @@ Prediction check
      - no, reported and listed
 
 With no sizing named, it checks the committed sizing and the off-optimum sizings in ``tests/cases/`` (follower area halved, a follower of a sixth of its area, tail current raised by half, Rs lowered by 30%, and noisy follower current sources). ``--report`` writes every figure with both values and the contributors at 1 kHz beside ngspice's per-device densities, with the command and the commit. The command exits with status 1 and names every figure that differs by more than 10%.
+
+Sizer
+-----
+
+``binsize size alpf`` sizes the stage by differential evolution with a fixed seed (``--seed``, 1 by default) and then SLSQP on the continuous variables from the best point, both on the stage model with the tables sampled again on the current density (``lookup.Grid``), on one core. The objective is the largest integrated noise over the six corners of the specification. Every constraint is evaluated at every corner, and the optimiser works to a penalty of 100 per unit of any margin that is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Range
+     - Note
+   * - follower and tail current
+     - 2 to 7 uA and 4 to 15 uA
+     - in units of 0.5 uA, because the reference is two units at 1 uA and the mirrors copy it by whole units
+   * - inversion level of the follower, the pair, the mirrors and the cascodes
+     - current density 10^-9.5 to 10^-5 A/um
+     - the density sets gm/ID at each corner and stays well defined in weak inversion, where gm/ID is flat
+   * - length of the follower, the pair, the mirrors and the cascodes
+     - 0.4 to 10 um
+     - the mirror class holds the reference, M3, M4 and M7, the cascode class MRC, M3C, M4C and M8
+   * - Rs, RL, CL
+     - 2 to 60 kohm, 30 to 300 kohm, 1 to 8 pF
+     - rppd 1 um wide, cap_cmim square
+   * - ``vin_dc``
+     - 0.2 to 0.8 V
+     -
+   * - drop across the mirror source resistors
+     - 0 to 0.45 V
+     - none below 20 mV, rppd 0.5 um wide
+
+The fingers of every device are at most 10 um wide. The constraints are the specification's rows with guard bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Bound
+   * - supply current at 3.3 V
+     - at most 19.8 uA
+   * - input capacitance
+     - at most 0.4 pF at every corner
+   * - gain at 1 kHz
+     - 8.7 to 11.3 dB at every corner, with the midpoint of the corners' extremes within 0.2 dB of 10 dB
+   * - THD estimate plus the calibration factor
+     - at most -61 dB at every corner
+   * - headroom, VSD less VDSAT less the signal's peak at the device
+     - at least 0.1 V at ss_cold, ff_hot_low and ff_cold_rc_high, with the output peak (gain times 25 mV) at the pair and the input peak (25 mV) at the followers and their current sources' cascodes
+   * - drawn area of the gates, resistor bodies and CL
+     - at most 10000 um2, half the area row, the rest for wiring, rings and dummies
+
+The optimiser holds back a small allowance from each margin (0.05 dB of THD, 0.02 dB of gain, 2 mV of headroom, 1 fF, 50 um2), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
+
+The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The factor in ``blocks/alpf/thd_calibration.toml`` is used for the optimisation, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at the six corners until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count and time of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
 
 Distortion
 ----------

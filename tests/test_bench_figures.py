@@ -1,12 +1,13 @@
 import math
 import re
 import shutil
+import tomllib
 
 import numpy as np
 import pytest
 
 from binsize import ngspice, thd
-from tests.test_benches import CASES, bench_copy, stage_path
+from tests.test_benches import CASES, ROOT, bench_copy, stage_path, without_headroom
 
 
 @pytest.fixture
@@ -110,3 +111,17 @@ def test_thd_against_ngspice_fourier(tmp_path, first_cut_copy):
     percent = float(re.search(r"THD:\s*(\S+)\s*%", report)[1])
     assert figures["thd_db"] == pytest.approx(20 * math.log10(percent / 100), abs=1.0)
     assert -80 < figures["thd_db"] < -40
+
+
+def bias_goal():
+    config = tomllib.loads((ROOT / "signoff" / "alpf.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["figure"] == "op.ibias_v")
+    goal = next(goal for goal in config["goal"] if goal["figure"] == f"spec.{row['name']}.schematic")
+    return goal["min"], goal["max"]
+
+
+@pytest.mark.parametrize("stand_in, holds", [("resistor_stage.spice", True), ("false_bias_stage.spice", False)])
+def test_bias_goal_catches_a_false_operating_point(tmp_path, stand_in, holds):
+    low, high = bias_goal()
+    values = ngspice.run(without_headroom(bench_copy(tmp_path, "op", stand_in)), ["ibias_v"])
+    assert (low <= values["ibias_v"] <= high) is holds

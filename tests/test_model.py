@@ -8,7 +8,7 @@ from binsize.stages import alpf
 from tests.noise_terms import current_source_term, follower_term
 from tests.test_benches import CASES, ROOT
 
-FIRST_CUT = ROOT / "blocks" / "alpf" / "sizing.toml"
+FIRST_CUT = CASES / "first_cut.toml"
 NOISY = CASES / "sizing_noisy_sources.toml"
 
 

@@ -10,7 +10,8 @@ import pytest
 from binsize import ngspice, sizing, xschem
 from tests.test_benches import ROOT, bench_copy
 
-SIZING = ROOT / "blocks" / "alpf" / "sizing.toml"
+SIZING = ROOT / "tests" / "cases" / "first_cut.toml"
+COMMITTED = ROOT / "blocks" / "alpf" / "sizing.toml"
 
 # the first cut's topology as its hand netlist had it: nets in pin order and the sizing class
 FIRST_CUT = {
@@ -70,8 +71,8 @@ def test_first_cut_device_by_device(tmp_path):
     assert (tmp_path / "out" / "sizing.inc").read_text().splitlines()[-1] == f".param vin_dc={data['bias']['vin_dc_v']:g}"
 
 
-def test_committed_schematic_is_the_first_cut(tmp_path):
-    write(tmp_path)
+def test_committed_schematic_is_written_from_the_committed_sizing(tmp_path):
+    write(tmp_path, COMMITTED)
     assert (tmp_path / "out" / "alpf.sch").read_text() == (ROOT / "blocks" / "alpf" / "alpf.sch").read_text()
     assert (tmp_path / "out" / "sizing.inc").read_text() == (ROOT / "blocks" / "alpf" / "benches" / "sizing.inc").read_text()
 
@@ -123,7 +124,9 @@ def test_mirror_source_resistor_in_every_gate_line_device(tmp_path):
         assert nets[2] == node and nets[3] == "vdd", device
         resistor = found[f"xrs{device[2:]}"]
         assert resistor[:2] == (f"vdd {node} vss", "rppd")
-        assert resistor[2]["m"] == str(count) and resistor[2]["l"] == "577u" and resistor[2]["w"] == "0.5u"
+        assert resistor[2]["m"] == "1" and resistor[2]["w"] == "0.5u"
+        resistance = sizing.rppd_typical(0.5, float(resistor[2]["l"].rstrip("u")))
+        assert resistance * count == pytest.approx(sizing.rppd_typical(0.5, 577.0), rel=1e-4), device
     assert len(found) == len(FIRST_CUT) + 4
 
 
@@ -157,7 +160,7 @@ def make_netlist(tmp_path, path):
     copy = tmp_path / "project"
     (copy / "blocks" / "alpf").mkdir(parents=True)
     shutil.copy(ROOT / "Makefile", copy)
-    shutil.copy(SIZING, copy / "blocks" / "alpf")
+    shutil.copy(COMMITTED, copy / "blocks" / "alpf")
     os.symlink(ROOT / "binsize", copy / "binsize")
     venv = pathlib.Path(ROOT / ".venv")
     # -o keeps make off the environment's own rule, which would install the project again
@@ -193,14 +196,14 @@ def test_make_fails_with_failing_xschem(tmp_path):
 # design review case 12: the two-diode bias of the first plan leaves the tail cascode no drop
 def test_two_diode_bias_patch_starves_the_tail_cascode(tmp_path):
     copy = tmp_path / "copy"
-    for path in ("binsize", "blocks/alpf/sizing.toml"):
+    for path in ("binsize", "tests/cases/first_cut.toml"):
         (copy / path).parent.mkdir(parents=True, exist_ok=True)
         (shutil.copytree if (ROOT / path).is_dir() else shutil.copy)(ROOT / path, copy / path)
     patch = ROOT / "tests" / "cases" / "two_diode_bias.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
     out = tmp_path / "out"
     subprocess.run([sys.executable, "-c", "import sys; from binsize import xschem; xschem.main(sys.argv[1:])", "alpf",
-                    str(copy / "blocks" / "alpf" / "sizing.toml"), "--sch", str(out / "alpf.sch"),
+                    str(copy / "tests" / "cases" / "first_cut.toml"), "--sch", str(out / "alpf.sch"),
                     "--include", str(out / "sizing.inc"), "--netlist", str(out / "alpf.spice")],
                    cwd=copy, check=True, capture_output=True, env=dict(os.environ, PYTHONPATH=str(copy)))
     assert "XMRC ibias ibias pg vdd" in (out / "alpf.spice").read_text()

@@ -6,7 +6,7 @@ from binsize import verify
 from binsize.stages import alpf
 from tests.test_benches import ROOT
 
-FIRST_CUT = str(ROOT / "blocks" / "alpf" / "sizing.toml")
+FIRST_CUT = str(ROOT / "tests" / "cases" / "first_cut.toml")
 
 
 def test_first_cut_and_off_optimum_sizings_within_ten_percent(tmp_path, capsys):
@@ -32,7 +32,7 @@ def test_model_off_by_a_fifth_fails(tmp_path, monkeypatch):
 
 def test_garbled_sizing_fails(tmp_path):
     path = tmp_path / "sizing.toml"
-    path.write_text((ROOT / "blocks" / "alpf" / "sizing.toml").read_text().replace("tail_ua = 8.0", "tail_ua = eight"))
+    path.write_text((ROOT / "tests" / "cases" / "first_cut.toml").read_text().replace("tail_ua = 8.0", "tail_ua = eight"))
     with pytest.raises(SystemExit, match="binsize verify: .*not a TOML file"):
         verify.main(["alpf", str(path), "--runs", str(tmp_path / "runs")])
 

@@ -7,7 +7,7 @@ import tomllib
 
 from scipy import optimize
 
-from .. import lookup
+from .. import lookup, sizing
 
 DEVICE = "sg13_hv_pmos"
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -66,17 +66,16 @@ def corners(path=LIMITS):
     return found
 
 
-def rppd(part, corner, current=0.0, units=1):
-    """Resistance (ohm) and noise of rppd units in parallel: thermal V2/Hz and flicker V2/Hz at 1 Hz."""
+def rppd(part, corner, current=0.0):
+    """Resistance (ohm) and noise of one rppd: thermal V2/Hz and flicker V2/Hz at 1 Hz."""
     delta = corner.temp - 27.0
     width = part["w_um"] + RPPD_WIDTH_OFFSET
     body = RPPD_SHEET[corner.res] * part["l_um"] / (width + RPPD_MODEL_WIDTH_OFFSET)
     body *= 1 + delta * (RPPD_TC1 + delta * RPPD_TC2)
     ends = 2 * RPPD_END / (part["w_um"] * 1e-6) * (1 + delta * RPPD_END_TC1)
-    resistance = (body + ends) / units
+    resistance = body + ends
     thermal = 4 * BOLTZMANN * (corner.temp + KELVIN) * resistance
-    per_unit = RPPD_KFN * (abs(current) / units / width) ** RPPD_AFN * width / part["l_um"]
-    flicker = units * per_unit * (body / units) ** 2
+    flicker = RPPD_KFN * (abs(current) / width) ** RPPD_AFN * width / part["l_um"] * body ** 2
     return resistance, thermal, flicker
 
 
@@ -155,10 +154,17 @@ class Prediction:
         return {name: values["gm"] for name, values in self.devices.items()}
 
 
-def evaluate(stage, corner="tt", tables=None, iterations=30):
-    """The stage of a checked sizing at one corner of the specification (a name or a Corner)."""
+def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
+    """The stage of a checked sizing at one corner of the specification (a name or a Corner).
+
+    fast reads the tables sampled again on the current density (lookup.Grid), for the sizer, in
+    place of solving gm/ID at every device by the accurate lookup.
+    """
     corner = corners()[corner] if isinstance(corner, str) else corner
-    table = (tables or {}).get(corner.table) or lookup.load(DEVICE, corner.table)
+    if fast:
+        grid = lookup.grid(DEVICE, corner.table)
+    else:
+        table = (tables or {}).get(corner.table) or lookup.load(DEVICE, corner.table)
     bias, devices, resistors = stage["bias"], stage["mos"], stage["rppd"]
     ibias, follower, tail = bias["ibias_ua"] * 1e-6, bias["follower_ua"] * 1e-6, bias["tail_ua"] * 1e-6
     vdd, vin = corner.vdd, bias["vin_dc_v"]
@@ -169,9 +175,10 @@ def evaluate(stage, corner="tt", tables=None, iterations=30):
     rs, rs_thermal, rs_flicker = rppd(resistors["degeneration"], corner, half)
     rl, rl_thermal, rl_flicker = rppd(resistors["load"], corner, half)
     drop, mirror = 0.0, (0.0, 0.0, 0.0)
-    if "mirror_source" in resistors:
-        drop = ibias * rppd(resistors["mirror_source"], corner, ibias)[0]
-        mirror = rppd(resistors["mirror_source"], corner, follower, devices["follower_source"]["units"])
+    sources = sizing.mirror_resistors(stage)
+    if sources:
+        drop = ibias * rppd(sources["reference"], corner, ibias)[0]
+        mirror = rppd(sources["follower_source"], corner, follower)
     cl = cmim(stage["cmim"]["pole"], corner)
 
     # operating point, iterated because every VSG depends on its VDS and VSB
@@ -182,9 +189,14 @@ def evaluate(stage, corner="tt", tables=None, iterations=30):
                "M1": ("follower", follower), "M5": ("pair", half)}
     previous, found = None, {}
     for _ in range(iterations):
-        found = {name: operate(table, name, devices[kind], current, vsd[name], vsb.get(name, 0.0),
-                               found.get(name, {}).get("gm_id"))
-                 for name, (kind, current) in classes.items()}
+        if fast:
+            rows = [(devices[kind]["l_um"], vsb.get(name, 0.0), vsd[name],
+                     devices[kind]["w_um"] * devices[kind]["units"], current) for name, (kind, current) in classes.items()]
+            found = dict(zip(classes, grid.many(rows)))
+        else:
+            found = {name: operate(table, name, devices[kind], current, vsd[name], vsb.get(name, 0.0),
+                                   found.get(name, {}).get("gm_id"))
+                     for name, (kind, current) in classes.items()}
         gate = vdd - drop - found["MR"]["vgs"]
         cascode_gate = gate - ibias * bias_r
         nodes = {"pg": gate, "ibias": cascode_gate, "fp": vin + found["M1"]["vgs"]}

@@ -1,0 +1,481 @@
+"""Sizing of the alpf stage with scipy: the largest noise over the corners under the specification's rows."""
+
+import argparse
+import dataclasses
+import math
+import pathlib
+import shlex
+import time
+import tomllib
+
+import numpy as np
+from scipy import optimize
+
+from . import files, lookup, ngspice, sizing, verify, xschem
+from .stages import alpf
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CALIBRATION = ROOT / "blocks" / "alpf" / "thd_calibration.toml"
+
+# guard bands of the sizer, inside the specification's rows
+IDD_MAX_UA = 19.8
+# drawn area of the devices, half the area row, the rest for wiring, rings and dummies
+AREA_MAX_UM2 = 10000.0
+CIN_MAX_PF = 0.4
+GAIN_DB = (8.7, 11.3)
+GAIN_CENTRE_DB = 10.0
+GAIN_CENTRE_TOLERANCE_DB = 0.2
+THD_MAX_DB = -61.0
+HEADROOM_V = 0.1
+HEADROOM_CORNERS = ("ss_cold", "ff_hot_low", "ff_cold_rc_high")
+# the signal moves the drains of the pair by the output peak, and the follower sources by the
+# input peak; the mirrors and the tail see common mode only
+SIGNAL_PIN_PEAK = 0.025
+
+# fixed parts: the reference branch in two units, so the branch currents step by 0.5 uA
+IBIAS_UA = 1.0
+REFERENCE_UNITS = 2
+MAX_FINGER_UM = 10.0
+GRID_UM = 0.01
+RPPD_WIDTH_UM = 1.0
+MIRROR_RPPD_WIDTH_UM = 0.5
+BIAS_RPPD = {"w_um": 0.5, "l_um": 577.0}
+NO_MIRROR_DROP_V = 0.02
+
+# name, lower and upper bound, whole number; currents in units of the reference, densities in log10 A/um
+VARIABLES = (
+    ("follower_units", 4, 14, True),
+    ("tail_units", 8, 30, True),
+    ("follower_l_um", 0.4, 5.0, False),
+    ("follower_density", -9.5, -6.5, False),
+    ("pair_l_um", 0.4, 10.0, False),
+    ("pair_density", -9.5, -6.0, False),
+    ("mirror_l_um", 1.0, 10.0, False),
+    ("mirror_density", -8.5, -5.5, False),
+    ("cascode_l_um", 0.4, 5.0, False),
+    ("cascode_density", -8.5, -5.0, False),
+    ("rs_kohm", 2.0, 60.0, False),
+    ("rl_kohm", 30.0, 300.0, False),
+    ("cl_pf", 1.0, 8.0, False),
+    ("vin_dc_v", 0.2, 0.8, False),
+    ("mirror_drop_v", 0.0, 0.45, False),
+)
+PENALTY = 100.0
+
+# what the optimiser holds back from each margin (um2, pF, dB, dB, V)
+ROUNDING = {"area": 50.0, "cin": 0.001, "gain": 0.02, "thd": 0.05, "headroom": 0.002}
+
+
+class SizingFailed(RuntimeError):
+    pass
+
+
+def fingers_of(width):
+    return max(1, math.ceil(width / MAX_FINGER_UM - 1e-9))
+
+
+def on_grid(value, step=GRID_UM):
+    return round(round(value / step) * step, 6)
+
+
+def device(width, length, units, rounded):
+    fingers = fingers_of(width)
+    finger = width / fingers
+    if rounded:
+        finger = max(on_grid(finger), 0.3)
+        length = on_grid(length)
+    return {"w_um": round(finger * fingers, 6) if rounded else finger * fingers, "l_um": length,
+            "fingers": fingers, "units": units}
+
+
+def rppd_length(resistance, width, rounded):
+    """Length of an rppd of the given width for a resistance at 27 C and the typical sheet resistance."""
+    body = resistance - 2 * alpf.RPPD_END / (width * 1e-6)
+    length = body * (width + alpf.RPPD_WIDTH_OFFSET + alpf.RPPD_MODEL_WIDTH_OFFSET) / alpf.RPPD_SHEET["typ"]
+    return on_grid(length) if rounded else length
+
+
+def stage_of(values, rounded=False):
+    """A checked sizing from the sizer's variables."""
+    x = dict(zip((name for name, *_ in VARIABLES), values))
+    unit_ua = IBIAS_UA / REFERENCE_UNITS
+    follower_units, tail_units = int(round(x["follower_units"])), int(round(x["tail_units"]))
+    follower_ua, tail_ua = follower_units * unit_ua, tail_units * unit_ua
+    mirror_width = unit_ua * 1e-6 / 10 ** x["mirror_density"]
+    cascode_width = unit_ua * 1e-6 / 10 ** x["cascode_density"]
+    mirror = device(mirror_width, x["mirror_l_um"], REFERENCE_UNITS, rounded)
+    cascode = device(cascode_width, x["cascode_l_um"], REFERENCE_UNITS, rounded)
+    side = math.sqrt(x["cl_pf"] * 1e-12 / alpf.CMIM_AREA["typ"])
+    data = {
+        "stage": "alpf",
+        "bias": {"ibias_ua": IBIAS_UA, "follower_ua": follower_ua, "tail_ua": tail_ua,
+                 "vin_dc_v": round(x["vin_dc_v"], 3) if rounded else x["vin_dc_v"]},
+        "mos": {
+            "reference": mirror, "reference_cascode": cascode,
+            "follower_source": dict(mirror, units=follower_units),
+            "follower_cascode": dict(cascode, units=follower_units),
+            "tail_source": dict(mirror, units=tail_units), "tail_cascode": dict(cascode, units=tail_units),
+            "follower": device(follower_ua * 1e-6 / 10 ** x["follower_density"], x["follower_l_um"], 1, rounded),
+            "pair": device(tail_ua / 2 * 1e-6 / 10 ** x["pair_density"], x["pair_l_um"], 1, rounded),
+        },
+        "rppd": {
+            "degeneration": {"w_um": RPPD_WIDTH_UM, "l_um": rppd_length(x["rs_kohm"] * 1e3, RPPD_WIDTH_UM, rounded)},
+            "load": {"w_um": RPPD_WIDTH_UM, "l_um": rppd_length(x["rl_kohm"] * 1e3, RPPD_WIDTH_UM, rounded)},
+            "bias": dict(BIAS_RPPD),
+        },
+        "cmim": {"pole": {"w_um": on_grid(side, 0.1) if rounded else side, "l_um": on_grid(side, 0.1) if rounded else side}},
+    }
+    if x["mirror_drop_v"] > NO_MIRROR_DROP_V:
+        resistance = x["mirror_drop_v"] / (IBIAS_UA * 1e-6)
+        data["rppd"]["mirror_source"] = {"w_um": MIRROR_RPPD_WIDTH_UM,
+                                         "l_um": rppd_length(resistance, MIRROR_RPPD_WIDTH_UM, rounded)}
+    return sizing.check(data)
+
+
+@dataclasses.dataclass
+class Figures:
+    """The model's figures of one sizing at every corner, with the constraints they break."""
+    noise: dict
+    gain_db: dict
+    thd_db: dict
+    cin_pf: dict
+    headroom: dict
+    idd_ua: float
+    predictions: dict
+    area_um2: float = 0.0
+
+    @property
+    def worst_noise(self):
+        return worst(self.noise)
+
+
+def worst(values, least=False):
+    """The corner of the greatest value, or of the least, and the value."""
+    corner = (min if least else max)(values, key=values.get)
+    return corner, values[corner]
+
+
+def figures_of(stage, corners, fast=True):
+    predictions = {name: alpf.evaluate(stage, corner, fast=fast) for name, corner in corners.items()}
+    headroom = {}
+    for name in HEADROOM_CORNERS:
+        prediction = predictions[name]
+        swings = {"M5": prediction.gain * SIGNAL_PIN_PEAK, "M6": prediction.gain * SIGNAL_PIN_PEAK,
+                  "M1": SIGNAL_PIN_PEAK, "M2": SIGNAL_PIN_PEAK, "M3C": SIGNAL_PIN_PEAK, "M4C": SIGNAL_PIN_PEAK}
+        headroom[name] = min(values["headroom"] - swings.get(device, 0.0)
+                             for device, values in prediction.devices.items())
+    return Figures(noise={name: p.noise_uvrms for name, p in predictions.items()},
+                   gain_db={name: p.gain_db for name, p in predictions.items()},
+                   thd_db={name: p.thd_db for name, p in predictions.items()},
+                   cin_pf={name: p.cin_f * 1e12 for name, p in predictions.items()},
+                   headroom=headroom, idd_ua=predictions["tt"].idd_a * 1e6, predictions=predictions,
+                   area_um2=area_um2(stage))
+
+
+INSTANCES = {"reference": 1, "reference_cascode": 1, "follower": 2, "follower_source": 2, "follower_cascode": 2,
+             "pair": 2, "tail_source": 1, "tail_cascode": 1, "degeneration": 2, "load": 2, "bias": 1}
+
+
+def area_um2(stage):
+    """Drawn area of every gate, resistor body and capacitor of a sizing."""
+    area = sum(part["w_um"] * part["l_um"] * part["units"] * INSTANCES[name] for name, part in stage["mos"].items())
+    area += sum(part["w_um"] * part["l_um"] * INSTANCES[name] for name, part in stage["rppd"].items()
+                if name != "mirror_source")
+    resistors = sizing.mirror_resistors(stage)
+    area += sum(part["w_um"] * part["l_um"] * (2 if name == "follower_source" else 1) for name, part in resistors.items())
+    return area + sum(part["w_um"] * part["l_um"] for part in stage["cmim"].values())
+
+
+def margins(figures, calibration_db, allowance=0.0):
+    """Every constraint as a margin that is positive where it holds, named.
+
+    allowance (0 to 1) holds back a share of ROUNDING from every margin, which the optimiser keeps
+    for the rounding to the layout grid and for the accurate lookup's small differences.
+    """
+    held = {name: allowance * value for name, value in ROUNDING.items()}
+    found = {"supply current": IDD_MAX_UA - figures.idd_ua,
+             "area": (AREA_MAX_UM2 - figures.area_um2 - held["area"]) / 1e3}
+    corner, value = worst(figures.cin_pf)
+    found[f"input capacitance at {corner}"] = CIN_MAX_PF - value - held["cin"]
+    corner, value = worst(figures.gain_db, least=True)
+    found[f"least gain at {corner}"] = value - GAIN_DB[0] - held["gain"]
+    corner, value = worst(figures.gain_db)
+    found[f"greatest gain at {corner}"] = GAIN_DB[1] - value - held["gain"]
+    centre = (max(figures.gain_db.values()) + min(figures.gain_db.values())) / 2
+    found["gain centre"] = GAIN_CENTRE_TOLERANCE_DB - abs(centre - GAIN_CENTRE_DB) - held["gain"]
+    corner, value = worst(figures.thd_db)
+    found[f"calibrated THD at {corner}"] = THD_MAX_DB - (value + calibration_db) - held["thd"]
+    corner, value = worst(figures.headroom, least=True)
+    found[f"headroom at {corner}"] = value - HEADROOM_V - held["headroom"]
+    return found
+
+
+def violated(figures, calibration_db, allowance=0.0, skip=()):
+    return {name: margin for name, margin in margins(figures, calibration_db, allowance).items()
+            if margin < 0 and name not in skip}
+
+
+class Problem:
+    """The stage as an optimisation problem, with a count of model evaluations and a cache."""
+
+    def __init__(self, calibration_db, corners=None):
+        self.calibration_db = calibration_db
+        self.corners = corners or alpf.corners()
+        self.evaluations = 0
+        self.cache = {}
+
+    def figures(self, values):
+        key = tuple(float(value) for value in values)
+        if key not in self.cache:
+            self.evaluations += 1
+            try:
+                self.cache[key] = figures_of(stage_of(values), self.corners)
+            except (lookup.RangeError, alpf.ModelError, sizing.SizingError):
+                self.cache[key] = None
+            if len(self.cache) > 4096:
+                self.cache.pop(next(iter(self.cache)))
+        return self.cache[key]
+
+    def penalised(self, values):
+        found = self.figures(values)
+        if found is None:
+            return 1e6
+        shortfall = sum(-margin for margin in margins(found, self.calibration_db, 1.0).values() if margin < 0)
+        return found.worst_noise[1] + PENALTY * shortfall
+
+    def margin_vector(self, values):
+        found = self.figures(values)
+        if found is None:
+            return np.full(8, -1.0)
+        return np.array(list(margins(found, self.calibration_db, 1.0).values()))
+
+
+def minimise(objective, bounds, integrality, seed, constraints=None, popsize=12, maxiter=80):
+    """Differential evolution with a fixed seed on one core, then SLSQP on the continuous variables."""
+    result = optimize.differential_evolution(objective, bounds, seed=seed, popsize=popsize, maxiter=maxiter,
+                                             tol=1e-4, integrality=integrality, polish=False, workers=1,
+                                             init="sobol", updating="immediate")
+    best, best_value = np.array(result.x), float(result.fun)
+    free = [index for index, whole in enumerate(integrality) if not whole]
+
+    def embed(part):
+        values = best.copy()
+        values[free] = part
+        return values
+
+    options = {"constraints": [{"type": "ineq", "fun": lambda part: constraints(embed(part))}]} if constraints else {}
+    polished = optimize.minimize(lambda part: objective(embed(part)), best[free], method="SLSQP",
+                                 bounds=[bounds[index] for index in free], options={"maxiter": 60, "ftol": 1e-6},
+                                 **options)
+    candidate = embed(polished.x)
+    value = objective(candidate)
+    if value < best_value and (not constraints or np.all(constraints(candidate) >= 0)):
+        best, best_value = candidate, value
+    return best, best_value
+
+
+def read_calibration(path=CALIBRATION):
+    try:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+        value = float(data["factor_db"])
+    except FileNotFoundError:
+        raise SizingFailed(f"{path}: no THD calibration") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingFailed(f"{path}: unreadable THD calibration ({error})") from None
+    if not math.isfinite(value):
+        raise SizingFailed(f"{path}: THD calibration is not a number")
+    return value, data
+
+
+def trim(simulate, rl_kohm, iterations=3):
+    """RL scaled until the midpoint of the simulated gain extremes is within tolerance of 10 dB.
+
+    simulate(rl_kohm) returns the least and the greatest gain (dB) over the corners.
+    """
+    for _ in range(iterations):
+        least, greatest = simulate(rl_kohm)
+        centre = (least + greatest) / 2
+        if abs(centre - GAIN_CENTRE_DB) <= GAIN_CENTRE_TOLERANCE_DB:
+            return rl_kohm, centre
+        rl_kohm *= 10 ** ((GAIN_CENTRE_DB - centre) / 20)
+    least, greatest = simulate(rl_kohm)
+    centre = (least + greatest) / 2
+    if abs(centre - GAIN_CENTRE_DB) <= GAIN_CENTRE_TOLERANCE_DB:
+        return rl_kohm, centre
+    raise SizingFailed(f"the gain midpoint is {centre:.2f} dB after {iterations} trims of RL, "
+                       f"not within {GAIN_CENTRE_TOLERANCE_DB} dB of {GAIN_CENTRE_DB} dB")
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.6g}" if "e" in f"{value:.6g}" or "." in f"{value:.6g}" else f"{value:.6g}.0"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    return '"' + str(value).replace('"', "'") + '"'
+
+
+CLASS_NAMES = {"reference": "MR", "reference_cascode": "MRC", "follower": "M1, M2", "follower_source": "M3, M4",
+               "follower_cascode": "M3C, M4C", "pair": "M5, M6", "tail_source": "M7", "tail_cascode": "M8",
+               "degeneration": "R1, R2 (Rs)", "load": "R3, R4 (RL)", "bias": "R5",
+               "mirror_source": "RSR, RS3, RS4, RS7", "pole": "C1 (CL)"}
+
+
+def sizing_text(stage, header, about, predicted):
+    lines = [f"# {line}" for line in header] + ['stage = "alpf"', f"about = {toml_value(about)}", "", "[bias]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in stage["bias"].items()]
+    for group in ("mos", "rppd", "cmim"):
+        for name, part in stage[group].items():
+            lines += ["", f"# {CLASS_NAMES[name]}", f"[{group}.{name}]"]
+            lines += [f"{key} = {toml_value(value)}" for key, value in part.items()]
+    lines += ["", "# the model's figures of this sizing, for reading; nothing is read back from them", "[predicted]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in predicted.items()]
+    return "\n".join(lines) + "\n"
+
+
+def predicted_figures(figures, calibration_db):
+    tt = figures.predictions["tt"]
+    corner, _ = figures.worst_noise
+    hot = figures.predictions[corner]
+    rounding = {name: round(value, 4) for name, value in figures.noise.items()}
+    return {
+        "noise_uvrms": rounding,
+        "gain_db": {name: round(value, 3) for name, value in figures.gain_db.items()},
+        "thd_db": {name: round(value + calibration_db, 2) for name, value in figures.thd_db.items()},
+        "cin_pf": {name: round(value, 4) for name, value in figures.cin_pf.items()},
+        "idd_ua": round(figures.idd_ua, 3),
+        "worst_noise_corner": corner,
+        "noise_tt_uv2": {name: round(value * 1e12, 4) for name, value in tt.noise.items()},
+        "noise_worst_uv2": {name: round(value * 1e12, 4) for name, value in hot.noise.items()},
+    }
+
+
+def run_stage(stage, folder, bench, corner, figures):
+    """One bench at one corner on the netlist written from a sizing held in memory."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "sizing.toml"
+    path.write_text(sizing_text(stage, [], "trial", {}))
+    xschem.write(path, folder / "alpf.sch", folder / "alpf.spice", folder / "sizing.inc")
+    return verify.run_bench(folder, bench, folder / "alpf.spice", folder / "sizing.inc", corner, figures)
+
+
+def measure_thd(stage, folder, corner):
+    from . import thd
+
+    deck, _ = run_stage(stage, folder, "thd", corner, [])
+    return thd.thd(*thd.read(deck.parent / "thd.dat"), 1e3, 1e-3, 3e-3, 4096)["thd_db"]
+
+
+def with_load(stage, rl_kohm):
+    changed = {group: dict(parts) for group, parts in stage.items() if isinstance(parts, dict)}
+    changed["rppd"] = dict(stage["rppd"], load={"w_um": RPPD_WIDTH_UM, "l_um": rppd_length(rl_kohm * 1e3, RPPD_WIDTH_UM, True)})
+    return sizing.check(dict(stage, **changed))
+
+
+def load_resistance_kohm(stage):
+    return alpf.rppd(stage["rppd"]["load"], alpf.corners()["tt"])[0] / 1e3
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="binsize size", description="sizing of a stage by scipy on its model")
+    parser.add_argument("stage", choices=["alpf"])
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--popsize", type=int, default=15)
+    parser.add_argument("--maxiter", type=int, default=120)
+    parser.add_argument("--out", default="blocks/alpf/sizing.toml", help="sizing file to write")
+    parser.add_argument("--calibration", default=str(CALIBRATION), help="THD calibration file")
+    parser.add_argument("--runs", default="build/size", help="folder of the run folders")
+    parser.add_argument("--rounds", type=int, default=3, help="optimisations at most, each after a new THD calibration")
+    options = parser.parse_args(argv)
+    command = "binsize size " + " ".join(shlex.quote(word) for word in argv)
+    runs = pathlib.Path(options.runs)
+    try:
+        factor, _ = read_calibration(options.calibration)
+        corners = alpf.corners()
+        bounds = [(low, high) for _, low, high, _ in VARIABLES]
+        integrality = [whole for *_, whole in VARIABLES]
+        evaluations, seconds = 0, 0.0
+
+        # optimise, then measure the THD calibration on the sized pair and optimise again if it moved
+        for round_index in range(options.rounds):
+            problem = Problem(factor, corners)
+            start = time.process_time()
+            best, _ = minimise(problem.penalised, bounds, integrality, options.seed, problem.margin_vector,
+                               options.popsize, options.maxiter)
+            seconds += time.process_time() - start
+            evaluations += problem.evaluations
+            found = problem.figures(best)
+            if found is None:
+                raise SizingFailed("no sizing with an operating point at every corner was found")
+            broken = violated(found, factor, 1.0)
+            if broken:
+                binding = min(broken, key=broken.get)
+                raise SizingFailed(f"no sizing meets every constraint; {binding} misses by {-broken[binding]:.3g}")
+            stage = stage_of(best, rounded=True)
+            figures = figures_of(stage, corners, fast=False)
+
+            # the gain centre is set by the trim of RL on the ac bench below
+            broken = violated(figures, factor, skip=("gain centre",))
+            if broken:
+                binding = min(broken, key=broken.get)
+                raise SizingFailed(f"the rounded sizing breaks a constraint; {binding} misses by {-broken[binding]:.3g}")
+            corner, estimate = worst(figures.thd_db)
+            measured = measure_thd(stage, runs / f"thd_{round_index}", corners[corner])
+            new_factor = measured - estimate
+            print(f"round {round_index + 1}: worst noise {figures.worst_noise[1]:.3f} uVrms at {figures.worst_noise[0]}, "
+                  f"THD calibration {new_factor:+.2f} dB at {corner} (used {factor:+.2f} dB)")
+            # the sizing stands if it meets every constraint with the factor of its own pair
+            factor = new_factor
+            if not violated(figures, factor, skip=("gain centre",)):
+                break
+        else:
+            raise SizingFailed(f"no sizing met the THD constraint with its own calibration in {options.rounds} rounds")
+
+        # trim RL on the ac bench at the six corners
+        def simulate(rl_kohm):
+            trial = with_load(stage, rl_kohm)
+            gains = [run_stage(trial, runs / "trim", "ac", corner, ["gain_min_db", "gain_max_db"])[1]
+                     for corner in corners.values()]
+            return min(gain["gain_min_db"] for gain in gains), max(gain["gain_max_db"] for gain in gains)
+
+        rl_kohm, centre = trim(simulate, load_resistance_kohm(stage))
+        stage = with_load(stage, rl_kohm)
+        figures = figures_of(stage, corners, fast=False)
+        broken = violated(figures, factor, skip=("gain centre",))
+        if broken:
+            binding = min(broken, key=broken.get)
+            raise SizingFailed(f"after rounding and trim, {binding} misses by {-broken[binding]:.3g}")
+    except (SizingFailed, sizing.SizingError, lookup.TableError, lookup.RangeError, alpf.ModelError,
+            ngspice.SimulationError, xschem.XschemError, verify.VerifyError) as error:
+        raise SystemExit(f"binsize size: {error}") from None
+
+    table = lookup.load(alpf.DEVICE, "tt")
+    header = [f"generated by {command}; edit the command or its options, not this file",
+              f"seed {options.seed}, tables of {table.meta['kit_version']}, {evaluations} model evaluations in "
+              f"{seconds:.0f} s on one core, THD calibration {factor:+.2f} dB, gain midpoint {centre:.2f} dB "
+              f"on the ac bench after the trim of RL"]
+    about = f"sized by {command} (differential evolution and SLSQP on the stage model)"
+    with files.replacing(options.out) as stream:
+        stream.write(sizing_text(stage, header, about, predicted_figures(figures, factor)).encode())
+    write_calibration(options.calibration, factor, stage, corner, measured, estimate, command)
+    print(f"{options.out}: worst noise {figures.worst_noise[1]:.3f} uVrms at {figures.worst_noise[0]}, "
+          f"{evaluations} model evaluations in {seconds:.0f} s")
+
+
+def write_calibration(path, factor, stage, corner, measured, estimate, command):
+    pair = stage["mos"]["pair"]
+    text = "\n".join([
+        f"# written by {command}; the thd bench less the model's estimate on the sized pair",
+        f"factor_db = {factor:.3f}",
+        f'corner = "{corner}"',
+        f"bench_db = {measured:.3f}",
+        f"estimate_db = {estimate:.3f}",
+        f"pair_w_um = {pair['w_um']:g}",
+        f"pair_l_um = {pair['l_um']:g}",
+        f"pair_fingers = {pair['fingers']}",
+    ]) + "\n"
+    with files.replacing(path) as stream:
+        stream.write(text.encode())
