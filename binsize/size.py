@@ -62,6 +62,10 @@ VARIABLES = (
 )
 PENALTY = 100.0
 
+# THD estimates of the model: the architecture's x^2/(12 D^3), and the series of the pair device's own
+# I(VSG), which equals it in weak inversion and follows the device into moderate inversion
+ESTIMATES = {"architecture": "thd_db", "series": "thd_series_db"}
+
 # what the optimiser holds back from each margin (um2, pF, dB, dB, V)
 ROUNDING = {"area": 50.0, "cin": 0.001, "gain": 0.02, "thd": 0.05, "headroom": 0.002}
 
@@ -155,7 +159,7 @@ def worst(values, least=False):
     return corner, values[corner]
 
 
-def figures_of(stage, corners, fast=True):
+def figures_of(stage, corners, fast=True, estimate="series"):
     predictions = {name: alpf.evaluate(stage, corner, fast=fast) for name, corner in corners.items()}
     headroom = {}
     for name in HEADROOM_CORNERS:
@@ -166,7 +170,7 @@ def figures_of(stage, corners, fast=True):
                              for device, values in prediction.devices.items())
     return Figures(noise={name: p.noise_uvrms for name, p in predictions.items()},
                    gain_db={name: p.gain_db for name, p in predictions.items()},
-                   thd_db={name: p.thd_db for name, p in predictions.items()},
+                   thd_db={name: getattr(p, ESTIMATES[estimate]) for name, p in predictions.items()},
                    cin_pf={name: p.cin_f * 1e12 for name, p in predictions.items()},
                    headroom=headroom, idd_ua=predictions["tt"].idd_a * 1e6, predictions=predictions,
                    area_um2=area_um2(stage))
@@ -218,8 +222,9 @@ def violated(figures, calibration_db, allowance=0.0, skip=()):
 class Problem:
     """The stage as an optimisation problem, with a count of model evaluations and a cache."""
 
-    def __init__(self, calibration_db, corners=None):
+    def __init__(self, calibration_db, corners=None, estimate="series"):
         self.calibration_db = calibration_db
+        self.estimate = estimate
         self.corners = corners or alpf.corners()
         self.evaluations = 0
         self.cache = {}
@@ -229,7 +234,7 @@ class Problem:
         if key not in self.cache:
             self.evaluations += 1
             try:
-                self.cache[key] = figures_of(stage_of(values), self.corners)
+                self.cache[key] = figures_of(stage_of(values), self.corners, estimate=self.estimate)
             except (lookup.RangeError, alpf.ModelError, sizing.SizingError):
                 self.cache[key] = None
             if len(self.cache) > 4096:
@@ -274,10 +279,12 @@ def minimise(objective, bounds, integrality, seed, constraints=None, popsize=12,
     return best, best_value
 
 
-def read_calibration(path=CALIBRATION):
+def read_calibration(path=CALIBRATION, estimate="series"):
     try:
         data = tomllib.loads(pathlib.Path(path).read_text())
         value = float(data["factor_db"])
+        if data["estimate"] != estimate:
+            raise SizingFailed(f"{path}: a calibration of the {data['estimate']} estimate, not of the {estimate} one")
     except FileNotFoundError:
         raise SizingFailed(f"{path}: no THD calibration") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
@@ -389,11 +396,12 @@ def main(argv):
     parser.add_argument("--calibration", default=str(CALIBRATION), help="THD calibration file")
     parser.add_argument("--runs", default="build/size", help="folder of the run folders")
     parser.add_argument("--rounds", type=int, default=3, help="optimisations at most, each after a new THD calibration")
+    parser.add_argument("--estimate", choices=list(ESTIMATES), default="series", help="THD estimate of the model")
     options = parser.parse_args(argv)
     command = "binsize size " + " ".join(shlex.quote(word) for word in argv)
     runs = pathlib.Path(options.runs)
     try:
-        factor, _ = read_calibration(options.calibration)
+        factor, _ = read_calibration(options.calibration, options.estimate)
         corners = alpf.corners()
         bounds = [(low, high) for _, low, high, _ in VARIABLES]
         integrality = [whole for *_, whole in VARIABLES]
@@ -401,7 +409,7 @@ def main(argv):
 
         # optimise, then measure the THD calibration on the sized pair and optimise again if it moved
         for round_index in range(options.rounds):
-            problem = Problem(factor, corners)
+            problem = Problem(factor, corners, options.estimate)
             start = time.process_time()
             best, _ = minimise(problem.penalised, bounds, integrality, options.seed, problem.margin_vector,
                                options.popsize, options.maxiter)
@@ -415,7 +423,7 @@ def main(argv):
                 binding = min(broken, key=broken.get)
                 raise SizingFailed(f"no sizing meets every constraint; {binding} misses by {-broken[binding]:.3g}")
             stage = stage_of(best, rounded=True)
-            figures = figures_of(stage, corners, fast=False)
+            figures = figures_of(stage, corners, fast=False, estimate=options.estimate)
 
             # the gain centre is set by the trim of RL on the ac bench below
             broken = violated(figures, factor, skip=("gain centre",))
@@ -443,7 +451,7 @@ def main(argv):
 
         rl_kohm, centre = trim(simulate, load_resistance_kohm(stage))
         stage = with_load(stage, rl_kohm)
-        figures = figures_of(stage, corners, fast=False)
+        figures = figures_of(stage, corners, fast=False, estimate=options.estimate)
         broken = violated(figures, factor, skip=("gain centre",))
         if broken:
             binding = min(broken, key=broken.get)
@@ -455,20 +463,22 @@ def main(argv):
     table = lookup.load(alpf.DEVICE, "tt")
     header = [f"generated by {command}; edit the command or its options, not this file",
               f"seed {options.seed}, tables of {table.meta['kit_version']}, {evaluations} model evaluations in "
-              f"{seconds:.0f} s on one core, THD calibration {factor:+.2f} dB, gain midpoint {centre:.2f} dB "
+              f"{seconds:.0f} s on one core, THD calibration {factor:+.2f} dB of the {options.estimate} estimate, "
+              f"gain midpoint {centre:.2f} dB "
               f"on the ac bench after the trim of RL"]
     about = f"sized by {command} (differential evolution and SLSQP on the stage model)"
     with files.replacing(options.out) as stream:
         stream.write(sizing_text(stage, header, about, predicted_figures(figures, factor)).encode())
-    write_calibration(options.calibration, factor, stage, corner, measured, estimate, command)
+    write_calibration(options.calibration, factor, stage, corner, measured, estimate, command, options.estimate)
     print(f"{options.out}: worst noise {figures.worst_noise[1]:.3f} uVrms at {figures.worst_noise[0]}, "
           f"{evaluations} model evaluations in {seconds:.0f} s")
 
 
-def write_calibration(path, factor, stage, corner, measured, estimate, command):
+def write_calibration(path, factor, stage, corner, measured, estimate, command, kind):
     pair = stage["mos"]["pair"]
     text = "\n".join([
         f"# written by {command}; the thd bench less the model's estimate on the sized pair",
+        f'estimate = "{kind}"',
         f"factor_db = {factor:.3f}",
         f'corner = "{corner}"',
         f"bench_db = {measured:.3f}",

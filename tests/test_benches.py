@@ -28,9 +28,9 @@ def bench_copy(tmp_path, bench, stand_in):
 
 
 def without_headroom(deck):
-    """The op bench less its headroom lines, for stand-ins that have no devices."""
+    """The op bench less its drop and headroom lines, for stand-ins that have no devices."""
     lines = deck.read_text().splitlines(keepends=True)
-    start = next(k for k, line in enumerate(lines) if line.startswith("* headroom"))
+    start = next(k for k, line in enumerate(lines) if line.startswith("* drops and headroom"))
     end = next(k for k, line in enumerate(lines) if "follower_source_headroom_v" in line and line.startswith("print"))
     deck.write_text("".join(lines[:start] + lines[end + 1:]))
     return deck
@@ -89,8 +89,6 @@ def test_hand_cases_differ_in_both_orders():
 def test_idd_on_resistor_load(tmp_path):
     values = ngspice.run(without_headroom(bench_copy(tmp_path, "op", "resistor_stage.spice")), ["idd_ua"])
     assert values["idd_ua"] == pytest.approx(3.3 / 330e3 * 1e6 + 1.0, rel=0.01)
-    assert values["vsd_tail_source_v"] == pytest.approx(1.1, rel=0.01)
-    assert values["vsd_tail_cascode_v"] == pytest.approx(1.1, rel=0.01)
 
 
 def test_missing_figure_fails(tmp_path):

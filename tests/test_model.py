@@ -96,3 +96,19 @@ def test_current_density_outside_the_tables_fails(tmp_path):
                   "[mos.pair]\nw_um = 1.0\nl_um = 20.0\nfingers = 1\n")
     with pytest.raises(lookup.RangeError, match=r"M5: ID/W = 4e-06 A/um is outside .* A/um"):
         alpf.evaluate(sizing.load(path), "tt")
+
+
+# an exponential device (gm = I/(n UT)) gives the weak-inversion expression x^2/(12 D^3)
+def test_series_estimate_in_weak_inversion():
+    slope = 1 / (1.3 * 0.02585)
+    current, resistance, amplitude = 4e-6, 20e3, 0.025
+    gm = [current * math.exp(step * alpf.TAYLOR_STEP) * slope for step in (-2, -1, 0, 1, 2)]
+    degeneration = 1 + gm[2] * resistance
+    hand = 20 * math.log10((slope * amplitude) ** 2 / (12 * degeneration ** 3))
+    assert alpf.pair_third_harmonic(current, gm, resistance, amplitude) == pytest.approx(hand, abs=0.05)
+
+
+# the first cut's thd bench at ff_hot_low gave -58.99 dB (reports/alpf/first_cut.md)
+def test_series_estimate_against_the_thd_bench():
+    estimate = alpf.evaluate(sizing.load(FIRST_CUT), "ff_hot_low").thd_series_db
+    assert estimate == pytest.approx(-58.99, abs=1.0)

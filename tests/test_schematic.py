@@ -221,3 +221,17 @@ def test_subckt_pins_in_the_order_of_the_symbol(tmp_path):
             fields = dict(word.split("=") for word in line[line.index("{") + 1:line.rindex("}")].split())
             pins[int(fields["sim_pinnumber"])] = fields["name"]
     assert subckt == [pins[number] for number in sorted(pins)] == "inp inn outp outn ibias vdd vss".split()
+
+
+# the tail drop is the device's own VDS, with or without a resistor between vdd and its source
+@pytest.mark.parametrize("mirror, source_node", [(False, "vdd"), (True, "xdut.m7_s")])
+def test_tail_drop_is_the_device_drop(tmp_path, mirror, source_node):
+    path = edited(tmp_path, "[cmim.pole]", MIRROR_SOURCE + "[cmim.pole]") if mirror else SIZING
+    write(tmp_path, path)
+    deck = bench_copy(tmp_path / "run", "op", tmp_path / "out" / "alpf.spice")
+    shutil.copy(tmp_path / "out" / "sizing.inc", deck.parent)
+    deck.write_text(deck.read_text().replace(".endc", f"let node_drop = v({source_node}) - v(xdut.n7)\n"
+                                             "let supply_drop = v(vdd) - v(xdut.n7)\nprint node_drop supply_drop\n.endc"))
+    values = ngspice.run(deck, ["vsd_tail_source_v", "node_drop", "supply_drop", "tail_headroom_v"])
+    assert values["vsd_tail_source_v"] == pytest.approx(values["node_drop"], abs=1e-6)
+    assert (values["supply_drop"] - values["node_drop"] > 0.1) is mirror
