@@ -26,6 +26,7 @@ GAIN_DB = (8.7, 11.3)
 GAIN_CENTRE_DB = 10.0
 GAIN_CENTRE_TOLERANCE_DB = 0.2
 THD_MAX_DB = -61.0
+POLE_HZ = (60e3, 200e3)
 HEADROOM_V = 0.1
 HEADROOM_CORNERS = ("ss_cold", "ff_hot_low", "ff_cold_rc_high")
 # the signal moves the drains of the pair by the output peak, and the follower sources by the
@@ -67,7 +68,7 @@ PENALTY = 100.0
 ESTIMATES = {"architecture": "thd_db", "series": "thd_series_db"}
 
 # what the optimiser holds back from each margin (um2, pF, dB, dB, V)
-ROUNDING = {"area": 50.0, "cin": 0.001, "gain": 0.02, "thd": 0.05, "headroom": 0.002}
+ROUNDING = {"area": 50.0, "cin": 0.001, "gain": 0.02, "thd": 0.05, "headroom": 0.002, "pole": 0.02}
 
 
 class SizingFailed(RuntimeError):
@@ -147,6 +148,7 @@ class Figures:
     idd_ua: float
     predictions: dict
     area_um2: float = 0.0
+    pole_hz: dict = dataclasses.field(default_factory=dict)
 
     @property
     def worst_noise(self):
@@ -173,7 +175,7 @@ def figures_of(stage, corners, fast=True, estimate="series"):
                    thd_db={name: getattr(p, ESTIMATES[estimate]) for name, p in predictions.items()},
                    cin_pf={name: p.cin_f * 1e12 for name, p in predictions.items()},
                    headroom=headroom, idd_ua=predictions["tt"].idd_a * 1e6, predictions=predictions,
-                   area_um2=area_um2(stage))
+                   area_um2=area_um2(stage), pole_hz={name: p.pole_hz for name, p in predictions.items()})
 
 
 INSTANCES = {"reference": 1, "reference_cascode": 1, "follower": 2, "follower_source": 2, "follower_cascode": 2,
@@ -211,6 +213,13 @@ def margins(figures, calibration_db, allowance=0.0):
     found[f"calibrated THD at {corner}"] = THD_MAX_DB - (value + calibration_db) - held["thd"]
     corner, value = worst(figures.headroom, least=True)
     found[f"headroom at {corner}"] = value - HEADROOM_V - held["headroom"]
+
+    # the pole in decades, so that a miss weighs like the other margins
+    if figures.pole_hz:
+        corner, value = worst(figures.pole_hz, least=True)
+        found[f"least pole at {corner}"] = math.log10(value / POLE_HZ[0]) - held["pole"]
+        corner, value = worst(figures.pole_hz)
+        found[f"greatest pole at {corner}"] = math.log10(POLE_HZ[1] / value) - held["pole"]
     return found
 
 
@@ -251,7 +260,7 @@ class Problem:
     def margin_vector(self, values):
         found = self.figures(values)
         if found is None:
-            return np.full(8, -1.0)
+            return np.full(10, -1.0)
         return np.array(list(margins(found, self.calibration_db, 1.0).values()))
 
 

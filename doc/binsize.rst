@@ -289,8 +289,10 @@ The fingers of every device are at most 10 um wide. The constraints are the spec
      - at least 0.1 V at ss_cold, ff_hot_low and ff_cold_rc_high, with the output peak (gain times 25 mV) at the pair and the input peak (25 mV) at the followers and their current sources' cascodes
    * - drawn area of the gates, resistor bodies and CL
      - at most 10000 um2, half the area row, the rest for wiring, rings and dummies
+   * - differential pole
+     - 60 kHz to 200 kHz at every corner, so that the gain at 10 kHz falls by less than 0.2 dB and CL stays small
 
-The optimiser holds back a small allowance from each margin (0.05 dB of THD, 0.02 dB of gain, 2 mV of headroom, 1 fF, 50 um2), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
+The optimiser holds back a small allowance from each margin (0.05 dB of THD, 0.02 dB of gain, 2 mV of headroom, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
 
 The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The factor in ``blocks/alpf/thd_calibration.toml`` is used for the optimisation, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at the six corners until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count and time of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
 

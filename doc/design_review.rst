@@ -191,3 +191,14 @@ Cases found with the model
      - prediction check
      - A sixth of the area (60/1.5 um) is checked as well. It moves the noise by 18.6% (7.443 uVrms). The halved sizing stays in the set as specified.
      - ``binsize verify alpf`` on ``sizing_follower_half_area.toml`` and ``sizing_follower_small.toml`` (``reports/alpf/prediction.md``).
+   * - 25
+     - Device drops taken from node voltages. With an rppd in the source of every device of the gate line, v(vdd) - v(n7) holds the resistor's drop as well as the tail device's, so the op bench gave the tail device 0.23 V more VSD and headroom than it had on the first sized stage.
+     - margin (headroom rows and goals)
+     - The op bench takes every drop and headroom from the device's own VDS and VDSAT.
+     - ``test_tail_drop_is_the_device_drop``, with and without the gate-line resistors.
+   * - 26
+     - The architecture's THD estimate, x^2/(12 D^3) with x from the pair's gm/ID, assumes an exponential device. Against the thd bench on the first cut with its pair changed (``binsize.size.measure_thd`` at commit 3db9ab1), it misses by -3.8 dB (50/2 um) to -0.4 dB (800/2 um) at ff_hot_low and by -4.6 to -0.8 dB at ss_cold, so a calibration made on one pair is wrong on the next. The first sizing ran into this: its calibration moved from -1.68 to -0.01 to -0.95 dB in three rounds as the optimiser moved the pair.
+     - binding row (THD), sizer
+     - The model also gives the third order from the pair device's own I(VSG) (derivatives of gm along ln I from the tables), with the even order of the tail node, which equals the architecture's expression in weak inversion. It misses the same bench runs by -0.3 to +0.5 dB, and the sizer uses it with its calibration.
+     - ``test_series_estimate_in_weak_inversion`` against the hand expression, ``test_series_estimate_follows_the_pair`` (50/2 um and 800/4 um pairs against the thd bench, within 1 dB), ``test_series_estimate_against_the_thd_bench``.
+

@@ -112,3 +112,19 @@ def test_series_estimate_in_weak_inversion():
 def test_series_estimate_against_the_thd_bench():
     estimate = alpf.evaluate(sizing.load(FIRST_CUT), "ff_hot_low").thd_series_db
     assert estimate == pytest.approx(-58.99, abs=1.0)
+
+
+# the architecture's estimate misses the thd bench by 3.8 dB on a small pair, the series by less than 1 dB
+@pytest.mark.parametrize("width, fingers, length", [(50, 5, 2), (800, 80, 4)])
+def test_series_estimate_follows_the_pair(tmp_path, width, fingers, length):
+    from binsize import size
+
+    path = edited(tmp_path, "[mos.pair]\nw_um = 200.0\nl_um = 2.0\nfingers = 10\n",
+                  f"[mos.pair]\nw_um = {width:.1f}\nl_um = {length:.1f}\nfingers = {fingers}\n")
+    stage = sizing.load(path)
+    corner = alpf.corners()["ff_hot_low"]
+    prediction = alpf.evaluate(stage, corner)
+    bench = size.measure_thd(stage, tmp_path / "thd", corner)
+    assert prediction.thd_series_db == pytest.approx(bench, abs=1.0)
+    if width == 50:
+        assert bench - prediction.thd_db < -3.0

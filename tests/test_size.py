@@ -140,3 +140,11 @@ def test_first_cut_variables_round_trip():
     assert stage["mos"]["follower_source"]["units"] == 8 and stage["mos"]["reference"]["units"] == 2
     assert alpf.rppd(stage["rppd"]["degeneration"], alpf.corners()["tt"])[0] == pytest.approx(19.9e3, rel=1e-3)
     assert "mirror_source" not in stage["rppd"]
+
+
+@pytest.mark.parametrize("pole, broken", [(59e3, "least pole at tt"), (61e3, None), (199e3, None), (201e3, "greatest pole at tt")])
+def test_pole_just_past_and_inside_its_bounds(pole, broken):
+    found = figures()
+    found.pole_hz = {corner: 100e3 for corner in CORNERS}
+    found.pole_hz["tt"] = pole
+    assert list(size.violated(found, 0.0)) == ([broken] if broken else [])
