@@ -273,7 +273,8 @@ def load(device, corner, folder=None):
 class Grid:
     """A table sampled again on the current density, for the sizer's fast lookups at a known W and ID.
 
-    Each node's curves are read on a fine VGS step and put on one axis of ln(ID/W), then the
+    Each node's curves are read on a fine VGS step from the peak of gm/ID up, as the accurate lookup
+    by gm/ID reads them, and put on one axis of ln(ID/W), then the
     interpolation is linear in ln L, VSB, VDS and ln(ID/W), in logarithms for the quantities that
     span decades. A point off the density range of any node it reads gives RangeError.
     """
@@ -295,7 +296,11 @@ class Grid:
         self.density = np.linspace(np.log(table.minimum_id), np.log(highest), self.POINTS)
         values = np.full(shape + (self.POINTS, len(self.NAMES)), np.nan)
         for node, current in currents.items():
+            # from the peak of gm/ID up, the part that the accurate lookup by gm/ID covers
             conducting = current >= table.minimum_id
+            ratio = np.where(conducting, table._physical("gm", table.node_curve("gm", node)(vgs)) /
+                             np.maximum(current, table.minimum_id), -np.inf)
+            conducting &= np.arange(vgs.size) >= int(np.argmax(ratio))
             density = np.log(current[conducting])
             if density.size < 2 or not np.all(np.diff(density) > 0):
                 raise TableError(f"{table.path}: ID does not rise with VGS at node {node}")
@@ -308,6 +313,15 @@ class Grid:
                     curve = np.log(np.maximum(curve, 1e-300))
                 values[node + (slice(None), index)] = np.interp(self.density, density, curve,
                                                                 left=np.nan, right=np.nan)
+        # the accurate lookup reads two nodes on each side of a point, so a density is kept only where
+        # the next nodes along L, VSB and VDS hold it too
+        missing = np.isnan(values).any(axis=-1)
+        for axis in range(3):
+            grown = missing.copy()
+            grown[(slice(None),) * axis + (slice(1, None),)] |= missing[(slice(None),) * axis + (slice(None, -1),)]
+            grown[(slice(None),) * axis + (slice(None, -1),)] |= missing[(slice(None),) * axis + (slice(1, None),)]
+            missing = grown
+        values[missing] = np.nan
         self.axes = (np.log(table.axes["l"]), table.axes["vsb"], table.axes["vds"], self.density)
         self.interpolator = RegularGridInterpolator(self.axes, values, bounds_error=False, fill_value=np.nan)
         self.logarithmic = np.array([name in self.LOGARITHMIC for name in self.NAMES])
