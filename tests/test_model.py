@@ -5,6 +5,7 @@ import pytest
 
 from binsize import lookup, ngspice, sizing, verify
 from binsize.stages import alpf
+from tests import misses
 from tests.noise_terms import current_source_term, follower_term
 from tests.test_benches import CASES, ROOT
 
@@ -128,3 +129,11 @@ def test_series_estimate_follows_the_pair(tmp_path, width, fingers, length):
     assert prediction.thd_series_db == pytest.approx(bench, abs=1.0)
     if width == 50:
         assert bench - prediction.thd_db < -3.0
+
+
+# the architecture places the differential pole between 60 kHz and 200 kHz at every corner
+@pytest.mark.parametrize("path", [misses.case("sized_pole", ROOT / "blocks" / "alpf" / "sizing.toml"),
+                                  pytest.param(FIRST_CUT, id="first_cut")])
+def test_pole_in_the_planned_band(path):
+    poles = [alpf.evaluate(sizing.load(path), corner, fast=True).pole_hz for corner in alpf.corners()]
+    assert 60e3 <= min(poles) and max(poles) <= 200e3
