@@ -43,3 +43,17 @@ The optimiser took 31076 model evaluations in 828 s on one core in one round. Th
 The sizing: followers 426.6/0.91 um at 4.0 uA, pair 888/2.87 um at 5.25 uA each, tail 10.5 uA, mirrors 1.76/9.86 um per unit with a 0.24 V drop in every source, cascodes 4.35/0.48 um, Rs 19.8 kohm, RL 89 kohm, CL 2.7 pF, `vin_dc` 0.231 V, 19.5 uA. At ss_hot_rc_low the model splits the 38.8 uV2 as followers 46%, Rs 20%, pair 11%, RL 11%, sensor resistors 6% and follower current sources 5%.
 
 What limits it: the same as in attempt 1. Both optimisers land on the same noise with different pairs and cascodes, which points to the THD constraint and the supply current, not to the search. The unused THD margin is worth about 0.03 uVrms: 0.76 dB of THD is 3% of degeneration, so 4% of Rs and 0.3 uV2 of its noise.
+
+## Attempt 3: the pole held to its band, a second seed
+
+Run: `binsize size alpf --seed 2 --out build/size/attempt3_sizing.toml --calibration build/size/attempt3_calibration.toml --runs build/size/attempt3` on the code of commit 6d1d887, population 15 per variable, 120 generations, with the series estimate and its first-cut calibration (+0.51 dB).
+
+What changed: the differential pole is held to 60 kHz to 200 kHz at every corner, as the architecture places it, and the optimiser starts from another seed. The re-sampled tables hold only the densities that the accurate lookup covers, because two runs had ended on a pair below the peak of gm/ID that the accurate check could not read.
+
+The first round predicted 6.527 uVrms at ss_hot_rc_low, and its pair measured +0.34 dB, so the sizing stood. The trim of RL then stopped on the ac bench with ngspice's "singular matrix: check node xdut.sn", so the run wrote nothing. That failure is not explained yet. The same code with seed 1 (`binsize size alpf` at commit 6d1d887, 31037 evaluations in 914 s) wrote a sizing that predicts 6.435 uVrms. On its schematic (`signoff run signoff/alpf.toml` at commit d67d7ec) it gives 6.452 uVrms at ss_hot_rc_low and 6.294 at ff_hot, THD of -62.76 dB, a pole of 101 kHz to 145 kHz and 18.5 uA. It leaves 1 uA and 1.8 dB of THD unused, and its tail mirror device drops 0.353 V against the goal of 0.4 V, so it was not committed.
+
+What limits it: with CL large enough for the pole, the area guard leaves less room for the pair and the followers, and the optimiser did not find the current and THD margin that remained.
+
+## Conclusion
+
+The best figure of the attempts is attempt 2, 6.242 uVrms at ss_hot_rc_low on the schematic, which is the committed sizing. Its noise power at that corner, 38.8 uV2, must fall by 7% to meet the row. The followers (18 uV2, half of it flicker) sit at the optimum of their capacitive factor against the 2 pF sensor, the sensor's own resistors are 2.5 uV2, and the rest is thermal and flicker noise that only more current or less degeneration lowers. The degeneration is set by the THD guard of -61 dB and the current by the guard of 19.8 uA. Without either guard (THD at the row's -60 dB and 20 uA), an estimate from the contributors above, not a run, gives about 6.15 uVrms: 1 dB of THD is 4% of degeneration and so about 5% of Rs, and 2.6% more current lowers the thermal terms by as much. That agrees with the hand study (6.14 uVrms at -61.0 dB, 5.97 uVrms at -60.3 dB and 19.97 uA). The row is therefore out of reach for this topology within the sizer's guard bands, and it stays open with the best figure.
