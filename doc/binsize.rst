@@ -84,7 +84,7 @@ Commands
 Sizing file
 -----------
 
-A sizing file holds every size and current of the alpf stage and is the one source of them. ``blocks/alpf/sizing.toml`` is the committed sizing, written by ``binsize size alpf``, and ``tests/cases/first_cut.toml`` holds the first cut from the hand calculation. Sizes are in um, currents in uA and voltages in V, each key named with its unit. Every key listed below is required, except ``about``, the optional resistor ``rppd.mirror_source`` and the table ``predicted``, which the sizer writes for reading and which nothing reads back. An unknown key, a missing key, a value that is not a positive number, a size below the kit's minimum or a mirror that does not carry its stated current stops every command that reads the file, with a message that names the key.
+A sizing file holds every size and current of the alpf stage and is the one source of them. ``blocks/alpf/sizing.toml`` is the committed sizing, written by ``binsize size alpf`` at commit 3db9ab1, and ``tests/cases/first_cut.toml`` holds the first cut from the hand calculation. Sizes are in um, currents in uA and voltages in V, each key named with its unit. Every key listed below is required, except ``about``, the optional resistor ``rppd.mirror_source`` and the table ``predicted``, which the sizer writes for reading and which nothing reads back. An unknown key, a missing key, a value that is not a positive number, a size below the kit's minimum or a mirror that does not carry its stated current stops every command that reads the file, with a message that names the key.
 
 .. list-table::
    :header-rows: 1
