@@ -416,7 +416,8 @@ def main(argv):
         integrality = [whole for *_, whole in VARIABLES]
         evaluations, seconds = 0, 0.0
 
-        # optimise, then measure the THD calibration on the sized pair and optimise again if it moved
+        # optimise, measure the THD calibration on the sized pair, and optimise again with it where the
+        # sizing misses a constraint with its own factor
         for round_index in range(options.rounds):
             problem = Problem(factor, corners, options.estimate)
             start = time.process_time()
