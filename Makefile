@@ -6,7 +6,7 @@ PRIMITIVES := prim_hvpmos prim_hvnmos prim_rppd prim_cmim
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SIZING := blocks/alpf/sizing.toml
 
-.PHONY: all layout schematic test pytest signoff tables figures size verify lock clean
+.PHONY: all layout schematic test pytest signoff tables figures size verify crossings lock clean
 
 all: layout schematic
 
@@ -48,6 +48,9 @@ size: | $(INSTALLED)
 
 verify: | $(INSTALLED)
 	$(PYTHON) -m binsize.cli verify alpf --report reports/alpf/prediction.md
+
+crossings: | $(INSTALLED)
+	$(PYTHON) -m binsize.cli crossings alpf -j $(JOBS)
 
 figures: | $(INSTALLED)
 	$(PYTHON) -m binsize.figures --tables data/gmid --out doc/figures

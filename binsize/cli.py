@@ -8,6 +8,7 @@ COMMANDS = {
     "schematic": ("xschem schematic and netlist of a stage from its sizing", "binsize.xschem"),
     "verify": ("the stage model against ngspice on sizing files", "binsize.verify"),
     "size": ("sizing of a stage by scipy on its model", "binsize.size"),
+    "crossings": ("the stage's benches at every crossing of the specification's ranges", "binsize.crossings"),
 }
 
 

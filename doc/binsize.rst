@@ -80,6 +80,8 @@ Commands
      - the stage model against ngspice on sizing files
    * - ``binsize size alpf``
      - the sizing of the stage by scipy on its model
+   * - ``binsize crossings alpf [SIZING]``
+     - the op, ac and noise benches at every crossing of the specification's ranges
 
 Sizing file
 -----------
@@ -295,6 +297,11 @@ The fingers of every device are at most 10 um wide. The constraints are the spec
 The optimiser holds back a small allowance from each margin (0.05 dB of THD, 0.02 dB of gain, 2 mV of headroom, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
 
 The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The factor in ``blocks/alpf/thd_calibration.toml`` is used for the optimisation, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at the six corners until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count and time of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
+
+Crossings
+---------
+
+``binsize crossings alpf [SIZING]`` writes the schematic of a sizing and runs the op, ac and noise benches at the 90 crossings of MOS corner (tt, ss, ff, sf, fs), passives (RES and CAP together at bcs or wcs), temperature (-40, 27 and 85 C) and supply (3.0, 3.3 and 3.6 V), one ngspice run per folder under ``--runs`` and ``-j`` runs at once. It then runs the same benches with ``ibias`` at 0.8 uA and 1.2 uA at tt and at the two crossings of least gain or headroom margin. Each crossing is judged against the gain rows, the supply current at 3.3 V, 0.1 V of headroom (the least VSD less VDSAT of the pair, the tail devices and the follower current sources) and the noise row. A crossing whose run fails is reported as failed on every row. ``--report`` (``reports/alpf/crossings.md``) gives the worst crossing of each row and every crossing's figures, with the command and the commit. The bias points judge headroom only and report gain, noise and current.
 
 Distortion
 ----------
