@@ -201,4 +201,9 @@ Cases found with the model
      - binding row (THD), sizer
      - The model also gives the third order from the pair device's own I(VSG) (derivatives of gm along ln I from the tables), with the even order of the tail node, which equals the architecture's expression in weak inversion. It misses the same bench runs by -0.3 to +0.5 dB, and the sizer uses it with its calibration.
      - ``test_series_estimate_in_weak_inversion`` against the hand expression, ``test_series_estimate_follows_the_pair`` (50/2 um and 800/4 um pairs against the thd bench, within 1 dB), ``test_series_estimate_against_the_thd_bench``.
+   * - 27
+     - Noise at the hot corners with bcs passives only. The specification's hot corners pair 85 C with bcs resistors, but Rs and RL are noisier with wcs resistors, so the sized stage integrates 6.39 uVrms at ss with wcs passives, 85 C and 3.0 V against 6.24 at ss_hot_rc_low. The sizer, which minimises the largest noise over the six corners, does not see that crossing.
+     - binding row (noise), sizer
+     - None yet, because the noise row is open anyway. The 30 crossings at 85 C that miss the row are listed in ``signoff/pending``, and a sizer that works to the row must take the hot wcs crossings into its objective.
+     - ``binsize crossings alpf`` at commit 8920fbd (``reports/alpf/crossings.md``).
 
