@@ -6,7 +6,6 @@ import itertools
 import os
 import pathlib
 import shlex
-import shutil
 
 from . import files, ngspice, verify
 
@@ -65,18 +64,8 @@ def simulate(point, benches, netlist, include, folder):
     found = {}
     try:
         for bench in benches:
-            deck_folder = folder / point["name"] / bench / "blocks" / "alpf" / "benches"
-            if deck_folder.parents[2].exists():
-                shutil.rmtree(deck_folder.parents[2])
-            deck_folder.mkdir(parents=True)
-            for path in verify.BENCHES.glob("*.inc"):
-                shutil.copy(path, deck_folder)
-            shutil.copy(include, deck_folder / "sizing.inc")
-            stage = deck_folder.parents[2] / "build" / "netlist"
-            stage.mkdir(parents=True)
-            shutil.copy(netlist, stage / "alpf.spice")
-            deck = deck_folder / f"{bench}.sp"
-            deck.write_text(deck_at((verify.BENCHES / f"{bench}.sp").read_text(), point))
+            text = deck_at((verify.BENCHES / f"{bench}.sp").read_text(), point)
+            deck = verify.place_bench(folder / point["name"] / bench, bench, netlist, include, text)
             values = ngspice.run(deck, FIGURES[bench])
             found.update({name: values[name] for name in FIGURES[bench]})
     except (ngspice.SimulationError, CrossingError) as error:

@@ -63,20 +63,27 @@ def corner_process(corner):
     return {"tt": "tt", "ss_cold": "ss", "ss_hot": "ss", "ff_cold": "ff", "ff_hot": "ff"}[corner.table]
 
 
-def run_bench(folder, bench, netlist, include, corner, figures):
-    """One bench at one corner in its own folder, beside a copy of the netlist and the includes."""
-    deck_folder = folder / f"{bench}_{corner.name}" / "blocks" / "alpf" / "benches"
-    if deck_folder.parent.parent.parent.exists():
-        shutil.rmtree(deck_folder.parent.parent.parent)
+def place_bench(run, bench, netlist, include, text):
+    """A bench deck written into the run folder run, beside a copy of the netlist and the includes."""
+    deck_folder = run / "blocks" / "alpf" / "benches"
+    if run.exists():
+        shutil.rmtree(run)
     deck_folder.mkdir(parents=True)
     for path in BENCHES.glob("*.inc"):
         shutil.copy(path, deck_folder)
     shutil.copy(include, deck_folder / "sizing.inc")
-    stage = deck_folder.parents[2] / "build" / "netlist"
+    stage = run / "build" / "netlist"
     stage.mkdir(parents=True)
     shutil.copy(netlist, stage / "alpf.spice")
     deck = deck_folder / f"{bench}.sp"
-    deck.write_text(at_corner((BENCHES / f"{bench}.sp").read_text(), corner))
+    deck.write_text(text)
+    return deck
+
+
+def run_bench(folder, bench, netlist, include, corner, figures):
+    """One bench at one corner in its own folder."""
+    text = at_corner((BENCHES / f"{bench}.sp").read_text(), corner)
+    deck = place_bench(folder / f"{bench}_{corner.name}", bench, netlist, include, text)
     return deck, ngspice.run(deck, figures)
 
 
