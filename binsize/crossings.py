@@ -28,10 +28,6 @@ FIGURES = {"op": ["idd_ua", "pair_headroom_v", "tail_headroom_v", "follower_sour
            "ac": ["gain_min_db", "gain_max_db"], "noise": ["vn_uvrms"]}
 
 
-class CrossingError(RuntimeError):
-    pass
-
-
 def name_of(process, passives, temperature, vdd, ibias=1.0):
     name = f"{process}_{passives}_{temperature:+d}c_{vdd:.1f}v"
     return name if ibias == 1.0 else f"{name}_{ibias:.1f}ua"
@@ -46,14 +42,7 @@ def points():
 
 def deck_at(text, point):
     """A bench deck moved from tt to a crossing, with the bias current of the point."""
-    swaps = {".lib cornerMOShv.lib mos_tt": f".lib cornerMOShv.lib mos_{point['process']}",
-             ".lib cornerRES.lib res_typ": f".lib cornerRES.lib res_{point['passives']}",
-             ".lib cornerCAP.lib cap_typ": f".lib cornerCAP.lib cap_{point['passives']}",
-             ".param vdd=3.3": f".param vdd={point['vdd']:g}\n.temp {point['temperature']:g}"}
-    for old, new in swaps.items():
-        if text.count(old) != 1:
-            raise CrossingError(f"the bench does not hold '{old}' once")
-        text = text.replace(old, new)
+    text = verify.moved(text, point["process"], point["passives"], point["passives"], point["vdd"], point["temperature"])
     if point["ibias"] != 1.0:
         text = text.replace(".control", f".param ibias_dc={point['ibias']:g}u\n.control", 1)
     return text
@@ -68,7 +57,7 @@ def simulate(point, benches, netlist, include, folder):
             deck = verify.place_bench(folder / point["name"] / bench, bench, netlist, include, text)
             values = ngspice.run(deck, FIGURES[bench])
             found.update({name: values[name] for name in FIGURES[bench]})
-    except (ngspice.SimulationError, CrossingError) as error:
+    except (ngspice.SimulationError, verify.VerifyError) as error:
         return {"error": str(error)}
     if "pair_headroom_v" in found:
         found["headroom_v"] = min(found["pair_headroom_v"], found["tail_headroom_v"], found["follower_source_headroom_v"])

@@ -22,12 +22,17 @@ class SimulationError(RuntimeError):
     pass
 
 
-def kit_folder(kit=KIT):
+def kit_file(kit, *parts):
+    """A file of a kit under PDK_ROOT, and PDK_ROOT; the file need not exist."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set")
-    folder = pathlib.Path(root) / kit
-    init = folder / "libs.tech" / "ngspice" / ".spiceinit"
+    return pathlib.Path(root, kit, *parts), root
+
+
+def kit_folder(kit=KIT):
+    init, root = kit_file(kit, "libs.tech", "ngspice", ".spiceinit")
+    folder = init.parents[2]
     if not init.is_file():
         raise SimulationError(f"kit {kit} has no ngspice set-up under {root} ({init} is missing)")
     return folder

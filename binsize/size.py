@@ -94,9 +94,7 @@ def device(width, length, units, rounded):
 
 
 def rppd_length(resistance, width, rounded):
-    """Length of an rppd of the given width for a resistance at 27 C and the typical sheet resistance."""
-    body = resistance - 2 * alpf.RPPD_END / (width * 1e-6)
-    length = body * (width + alpf.RPPD_WIDTH_OFFSET + alpf.RPPD_MODEL_WIDTH_OFFSET) / alpf.RPPD_SHEET["typ"]
+    length = sizing.rppd_length(resistance, width)
     return on_grid(length) if rounded else length
 
 

@@ -131,15 +131,25 @@ def check(data):
     return stage
 
 
-# rppd at the typical sheet resistance: the body on the drawn width plus 12 nm, and 35 ohm um at each end
+# rppd of the kit (r3_cmc): the body on the drawn width plus 6 nm in the subcircuit and 6 nm more in
+# the model, at the typical sheet resistance, and 35 ohm um at each end
 RPPD_SHEET_OHM = 260.0
-RPPD_WIDTH_OFFSET_UM = 0.012
+RPPD_SUBCIRCUIT_WIDTH_OFFSET_UM = 0.006
+RPPD_MODEL_WIDTH_OFFSET_UM = 0.006
 RPPD_END_OHM_UM = 35.0
 GRID_UM = 0.01
 
 
 def rppd_typical(width, length):
-    return RPPD_SHEET_OHM * length / (width + RPPD_WIDTH_OFFSET_UM) + 2 * RPPD_END_OHM_UM / width
+    """Resistance (ohm) of an rppd at the typical corner and 27 C."""
+    body_width = width + RPPD_SUBCIRCUIT_WIDTH_OFFSET_UM + RPPD_MODEL_WIDTH_OFFSET_UM
+    return RPPD_SHEET_OHM * length / body_width + 2 * RPPD_END_OHM_UM / width
+
+
+def rppd_length(resistance, width):
+    """Length (um) of an rppd of the given width for a resistance at the typical corner and 27 C."""
+    body_width = width + RPPD_SUBCIRCUIT_WIDTH_OFFSET_UM + RPPD_MODEL_WIDTH_OFFSET_UM
+    return (resistance - 2 * RPPD_END_OHM_UM / width) * body_width / RPPD_SHEET_OHM
 
 
 def mirror_resistors(stage):
@@ -154,12 +164,10 @@ def mirror_resistors(stage):
         return {}
     reference = stage["mos"]["reference"]["units"]
     target = rppd_typical(part["w_um"], part["l_um"]) * reference
-    ends = 2 * RPPD_END_OHM_UM / part["w_um"]
     found = {"reference": dict(part)}
     for name in ("follower_source", "tail_source"):
-        resistance = target / stage["mos"][name]["units"]
-        length = round(round((resistance - ends) * (part["w_um"] + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM / GRID_UM)
-                       * GRID_UM, 6)
+        length = rppd_length(target / stage["mos"][name]["units"], part["w_um"])
+        length = round(round(length / GRID_UM) * GRID_UM, 6)
         if length < MIN_RPPD_UM - 1e-9:
             raise SizingError(f"rppd.mirror_source.l_um: {part['l_um']:g} um scales to {length:g} um in the "
                               f"source of mos.{name}, below the kit's {MIN_RPPD_UM} um")

@@ -46,17 +46,22 @@ def judge(model, simulated, limit=LIMIT):
     return difference, abs(difference) <= limit
 
 
-def at_corner(text, corner):
-    """A bench deck moved from tt to a corner of the specification."""
-    swaps = {".lib cornerMOShv.lib mos_tt": f".lib cornerMOShv.lib mos_{corner_process(corner)}",
-             ".lib cornerRES.lib res_typ": f".lib cornerRES.lib res_{corner.res}",
-             ".lib cornerCAP.lib cap_typ": f".lib cornerCAP.lib cap_{corner.cap}",
-             ".param vdd=3.3": f".param vdd={corner.vdd:g}\n.temp {corner.temp:g}"}
+def moved(text, process, res, cap, vdd, temp):
+    """A bench deck moved from tt to other libraries, supply and temperature."""
+    swaps = {".lib cornerMOShv.lib mos_tt": f".lib cornerMOShv.lib mos_{process}",
+             ".lib cornerRES.lib res_typ": f".lib cornerRES.lib res_{res}",
+             ".lib cornerCAP.lib cap_typ": f".lib cornerCAP.lib cap_{cap}",
+             ".param vdd=3.3": f".param vdd={vdd:g}\n.temp {temp:g}"}
     for old, new in swaps.items():
         if text.count(old) != 1:
             raise VerifyError(f"the bench does not hold '{old}' once")
         text = text.replace(old, new)
     return text
+
+
+def at_corner(text, corner):
+    """A bench deck moved from tt to a corner of the specification."""
+    return moved(text, corner_process(corner), corner.res, corner.cap, corner.vdd, corner.temp)
 
 
 def corner_process(corner):

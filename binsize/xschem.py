@@ -8,7 +8,7 @@ import subprocess
 import tempfile
 
 from . import files, sizing
-from .ngspice import KIT
+from .ngspice import KIT, SimulationError, kit_file
 
 
 class XschemError(RuntimeError):
@@ -16,10 +16,10 @@ class XschemError(RuntimeError):
 
 
 def rcfile(kit=KIT):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise XschemError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / kit / "libs.tech" / "xschem" / "xschemrc"
+    try:
+        path, root = kit_file(kit, "libs.tech", "xschem", "xschemrc")
+    except SimulationError as error:
+        raise XschemError(str(error)) from None
     if not path.is_file():
         raise XschemError(f"kit {kit} has no xschemrc under {root} ({path} is missing)")
     return path

@@ -211,7 +211,7 @@ Noise is referred to the sensor source ``vsig`` and reported by contributor, int
    * - ``reference``
      - zero, because the reference and the tail are common to both sides
 
-A request outside the tables raises ``RangeError`` with the axis and the range, for a length off the L axis and for a current density that no VGS of the table reaches. An operating point that leaves a device without VSD, or one that does not settle in 30 passes, raises ``ModelError``. One corner takes 2 to 3 s.
+A request outside the tables raises ``RangeError`` with the axis and the range, for a length off the L axis and for a current density that no VGS of the table reaches. An operating point that leaves a device without VSD, or one that does not settle in 30 passes, raises ``ModelError``.
 
 Prediction check
 ----------------

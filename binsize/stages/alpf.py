@@ -27,10 +27,10 @@ TABLES = {("tt", 27): "tt", ("ss", -40): "ss_cold", ("ss", 85): "ss_hot", ("ff",
 
 # rppd (r3_cmc of the kit): sheet resistance by corner, width offsets of the subcircuit and the
 # model, end resistance per end, temperature coefficients and flicker noise
-RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
-RPPD_WIDTH_OFFSET = 0.006
-RPPD_MODEL_WIDTH_OFFSET = 0.006
-RPPD_END = 35e-6
+RPPD_SHEET = {"typ": sizing.RPPD_SHEET_OHM, "bcs": 234.0, "wcs": 286.0}
+RPPD_WIDTH_OFFSET = sizing.RPPD_SUBCIRCUIT_WIDTH_OFFSET_UM
+RPPD_MODEL_WIDTH_OFFSET = sizing.RPPD_MODEL_WIDTH_OFFSET_UM
+RPPD_END = sizing.RPPD_END_OHM_UM * 1e-6
 RPPD_TC1, RPPD_TC2 = 170e-6, 0.4e-6
 RPPD_END_TC1 = -950e-6
 RPPD_KFN, RPPD_AFN, RPPD_BFN = 4.601e-11, 1.886, 0.9963

@@ -19,7 +19,7 @@ The optimiser took 62341 model evaluations in 1773 s on one core over two rounds
 | ss_hot_rc_low | 6.226 | 6.247 | -62.25 |
 | ff_cold_rc_high | 4.630 | 4.637 | -66.30 |
 
-The sizing: followers 432/0.88 um at 4.0 uA, pair 744/2.89 um at 5.25 uA each, tail 10.5 uA, mirrors 2.47/9.17 um per unit with a 0.24 V drop in every source, cascodes 10.2/1.14 um, Rs 19.6 kohm, RL 91 kohm after the trim, CL 1.7 pF, `vin_dc` 0.461 V, 19.5 uA. At ss_hot_rc_low the model splits the 38.8 uV2 as followers 46%, Rs 20%, pair 12%, RL 11%, sensor resistors 6% and follower current sources 4%.
+The sizing: followers 432/0.88 um at 4.0 uA, pair 744/2.89 um at 5.25 uA each, tail 10.5 uA, mirrors 2.47/9.17 um per unit with a 0.24 V drop in every source, cascodes 10.2/1.14 um, Rs 19.6 kohm, RL 91 kohm after the trim, CL 1.7 pF, `vin_dc` 0.461 V, 19.5 uA. At ss_hot_rc_low the model's figures in the sizing file (its table `predicted`) split the 38.8 uV2 as followers 46%, Rs 20%, pair 12%, RL 11%, sensor resistors 6% and follower current sources 4%.
 
 What limits it: the THD constraint sets the degeneration, and Rs is then a fifth of the noise, while the calibration that the constraint rests on moved with every pair that the optimiser chose (design review, case 26).
 
@@ -40,7 +40,7 @@ The optimiser took 31076 model evaluations in 828 s on one core in one round. Th
 | ss_hot_rc_low | 6.226 | 6.242 | -62.19 |
 | ff_cold_rc_high | 4.625 | 4.632 | -66.31 |
 
-The sizing: followers 426.6/0.91 um at 4.0 uA, pair 888/2.87 um at 5.25 uA each, tail 10.5 uA, mirrors 1.76/9.86 um per unit with a 0.24 V drop in every source, cascodes 4.35/0.48 um, Rs 19.8 kohm, RL 89 kohm, CL 2.7 pF, `vin_dc` 0.231 V, 19.5 uA. At ss_hot_rc_low the model splits the 38.8 uV2 as followers 46%, Rs 20%, pair 11%, RL 11%, sensor resistors 6% and follower current sources 5%.
+The sizing: followers 426.6/0.91 um at 4.0 uA, pair 888/2.87 um at 5.25 uA each, tail 10.5 uA, mirrors 1.76/9.86 um per unit with a 0.24 V drop in every source, cascodes 4.35/0.48 um, Rs 19.8 kohm, RL 89 kohm, CL 2.7 pF, `vin_dc` 0.231 V, 19.5 uA. At ss_hot_rc_low the model's figures in the sizing file (its table `predicted`) split the 38.8 uV2 as followers 46%, Rs 20%, pair 11%, RL 11%, sensor resistors 6% and follower current sources 5%.
 
 What limits it: the same as in attempt 1. Both optimisers land on the same noise with different pairs and cascodes, which points to the THD constraint and the supply current, not to the search. The unused THD margin is worth about 0.03 uVrms: 0.76 dB of THD is 3% of degeneration, so 4% of Rs and 0.3 uV2 of its noise.
 
