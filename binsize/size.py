@@ -11,7 +11,7 @@ import tomllib
 import numpy as np
 from scipy import optimize
 
-from . import files, lookup, ngspice, sizing, verify, xschem
+from . import files, lookup, ngspice, sizing, thd, verify, xschem
 from .stages import alpf
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -28,7 +28,8 @@ GAIN_CENTRE_TOLERANCE_DB = 0.2
 THD_MAX_DB = -61.0
 POLE_HZ = (60e3, 200e3)
 HEADROOM_V = 0.1
-HEADROOM_CORNERS = ("ss_cold", "ff_hot_low", "ff_cold_rc_high")
+# the tail mirror device's own goal in the sign-off configuration (design review, case 12)
+TAIL_SOURCE_DROP_V = 0.4
 # the signal moves the drains of the pair by the output peak, and the follower sources by the
 # input peak; the mirrors and the tail see common mode only
 SIGNAL_PIN_PEAK = 0.025
@@ -37,7 +38,6 @@ SIGNAL_PIN_PEAK = 0.025
 IBIAS_UA = 1.0
 REFERENCE_UNITS = 2
 MAX_FINGER_UM = 10.0
-GRID_UM = 0.01
 RPPD_WIDTH_UM = 1.0
 MIRROR_RPPD_WIDTH_UM = 0.5
 BIAS_RPPD = {"w_um": 0.5, "l_um": 577.0}
@@ -67,8 +67,9 @@ PENALTY = 100.0
 # I(VSG), which equals it in weak inversion and follows the device into moderate inversion
 ESTIMATES = {"architecture": "thd_db", "series": "thd_series_db"}
 
-# what the optimiser holds back from each margin (um2, pF, dB, dB, V)
-ROUNDING = {"area": 50.0, "cin": 0.001, "gain": 0.02, "thd": 0.05, "headroom": 0.002, "pole": 0.02}
+# what the optimiser holds back from each margin (um2, pF, dB, dB, V, V, decades)
+ROUNDING = {"area": 50.0, "cin": 0.001, "gain": 0.02, "thd": 0.05, "headroom": 0.002, "drop": 0.002, "pole": 0.02}
+MARGINS = 11
 
 
 class SizingFailed(RuntimeError):
@@ -79,23 +80,19 @@ def fingers_of(width):
     return max(1, math.ceil(width / MAX_FINGER_UM - 1e-9))
 
 
-def on_grid(value, step=GRID_UM):
-    return round(round(value / step) * step, 6)
-
-
 def device(width, length, units, rounded):
     fingers = fingers_of(width)
     finger = width / fingers
     if rounded:
-        finger = max(on_grid(finger), 0.3)
-        length = on_grid(length)
+        finger = max(sizing.on_grid(finger), sizing.MIN_FINGER_UM)
+        length = sizing.on_grid(length)
     return {"w_um": round(finger * fingers, 6) if rounded else finger * fingers, "l_um": length,
             "fingers": fingers, "units": units}
 
 
 def rppd_length(resistance, width, rounded):
     length = sizing.rppd_length(resistance, width)
-    return on_grid(length) if rounded else length
+    return sizing.on_grid(length) if rounded else length
 
 
 def stage_of(values, rounded=False):
@@ -126,7 +123,7 @@ def stage_of(values, rounded=False):
             "load": {"w_um": RPPD_WIDTH_UM, "l_um": rppd_length(x["rl_kohm"] * 1e3, RPPD_WIDTH_UM, rounded)},
             "bias": dict(BIAS_RPPD),
         },
-        "cmim": {"pole": {"w_um": on_grid(side, 0.1) if rounded else side, "l_um": on_grid(side, 0.1) if rounded else side}},
+        "cmim": {"pole": {"w_um": sizing.on_grid(side, 0.1) if rounded else side, "l_um": sizing.on_grid(side, 0.1) if rounded else side}},
     }
     if x["mirror_drop_v"] > NO_MIRROR_DROP_V:
         resistance = x["mirror_drop_v"] / (IBIAS_UA * 1e-6)
@@ -137,7 +134,7 @@ def stage_of(values, rounded=False):
 
 @dataclasses.dataclass
 class Figures:
-    """The model's figures of one sizing at every corner, with the constraints they break."""
+    """The model's figures of one sizing at every corner."""
     noise: dict
     gain_db: dict
     thd_db: dict
@@ -146,6 +143,7 @@ class Figures:
     idd_ua: float
     predictions: dict
     area_um2: float = 0.0
+    tail_drop: dict = dataclasses.field(default_factory=dict)
     pole_hz: dict = dataclasses.field(default_factory=dict)
 
     @property
@@ -154,16 +152,18 @@ class Figures:
 
 
 def worst(values, least=False):
-    """The corner of the greatest value, or of the least, and the value."""
-    corner = (min if least else max)(values, key=values.get)
+    """The corner of the greatest value, or of the least, and the value; a tie goes to the first name."""
+    if least:
+        corner = min(values, key=lambda name: (values[name], name))
+    else:
+        corner = min(values, key=lambda name: (-values[name], name))
     return corner, values[corner]
 
 
 def figures_of(stage, corners, fast=True, estimate="series"):
     predictions = {name: alpf.evaluate(stage, corner, fast=fast) for name, corner in corners.items()}
     headroom = {}
-    for name in HEADROOM_CORNERS:
-        prediction = predictions[name]
+    for name, prediction in predictions.items():
         swings = {"M5": prediction.gain * SIGNAL_PIN_PEAK, "M6": prediction.gain * SIGNAL_PIN_PEAK,
                   "M1": SIGNAL_PIN_PEAK, "M2": SIGNAL_PIN_PEAK, "M3C": SIGNAL_PIN_PEAK, "M4C": SIGNAL_PIN_PEAK}
         headroom[name] = min(values["headroom"] - swings.get(device, 0.0)
@@ -173,21 +173,13 @@ def figures_of(stage, corners, fast=True, estimate="series"):
                    thd_db={name: getattr(p, ESTIMATES[estimate]) for name, p in predictions.items()},
                    cin_pf={name: p.cin_f * 1e12 for name, p in predictions.items()},
                    headroom=headroom, idd_ua=predictions["tt"].idd_a * 1e6, predictions=predictions,
-                   area_um2=area_um2(stage), pole_hz={name: p.pole_hz for name, p in predictions.items()})
-
-
-INSTANCES = {"reference": 1, "reference_cascode": 1, "follower": 2, "follower_source": 2, "follower_cascode": 2,
-             "pair": 2, "tail_source": 1, "tail_cascode": 1, "degeneration": 2, "load": 2, "bias": 1}
+                   area_um2=area_um2(stage), pole_hz={name: p.pole_hz for name, p in predictions.items()},
+                   tail_drop={name: p.devices["M7"]["vsd"] for name, p in predictions.items()})
 
 
 def area_um2(stage):
     """Drawn area of every gate, resistor body and capacitor of a sizing."""
-    area = sum(part["w_um"] * part["l_um"] * part["units"] * INSTANCES[name] for name, part in stage["mos"].items())
-    area += sum(part["w_um"] * part["l_um"] * INSTANCES[name] for name, part in stage["rppd"].items()
-                if name != "mirror_source")
-    resistors = sizing.mirror_resistors(stage)
-    area += sum(part["w_um"] * part["l_um"] * (2 if name == "follower_source" else 1) for name, part in resistors.items())
-    return area + sum(part["w_um"] * part["l_um"] for part in stage["cmim"].values())
+    return sum(part["w"] * part["l"] * part["m"] for part in xschem.devices(stage))
 
 
 def margins(figures, calibration_db, allowance=0.0):
@@ -211,6 +203,9 @@ def margins(figures, calibration_db, allowance=0.0):
     found[f"calibrated THD at {corner}"] = THD_MAX_DB - (value + calibration_db) - held["thd"]
     corner, value = worst(figures.headroom, least=True)
     found[f"headroom at {corner}"] = value - HEADROOM_V - held["headroom"]
+    if figures.tail_drop:
+        corner, value = worst(figures.tail_drop, least=True)
+        found[f"tail source drop at {corner}"] = value - TAIL_SOURCE_DROP_V - held["drop"]
 
     # the pole in decades, so that a miss weighs like the other margins
     if figures.pole_hz:
@@ -258,7 +253,7 @@ class Problem:
     def margin_vector(self, values):
         found = self.figures(values)
         if found is None:
-            return np.full(10, -1.0)
+            return np.full(MARGINS, -1.0)
         return np.array(list(margins(found, self.calibration_db, 1.0).values()))
 
 
@@ -377,10 +372,8 @@ def run_stage(stage, folder, bench, corner, figures):
 
 
 def measure_thd(stage, folder, corner):
-    from . import thd
-
     deck, _ = run_stage(stage, folder, "thd", corner, [])
-    return thd.thd(*thd.read(deck.parent / "thd.dat"), 1e3, 1e-3, 3e-3, 4096)["thd_db"]
+    return thd.thd(*thd.read(deck.parent / "thd.dat"))["thd_db"]
 
 
 def with_load(stage, rl_kohm):
@@ -390,7 +383,8 @@ def with_load(stage, rl_kohm):
 
 
 def load_resistance_kohm(stage):
-    return alpf.rppd(stage["rppd"]["load"], alpf.corners()["tt"])[0] / 1e3
+    load = stage["rppd"]["load"]
+    return sizing.rppd_typical(load["w_um"], load["l_um"]) / 1e3
 
 
 def main(argv):
@@ -465,7 +459,7 @@ def main(argv):
             binding = min(broken, key=broken.get)
             raise SizingFailed(f"after rounding and trim, {binding} misses by {-broken[binding]:.3g}")
     except (SizingFailed, sizing.SizingError, lookup.TableError, lookup.RangeError, alpf.ModelError,
-            ngspice.SimulationError, xschem.XschemError, verify.VerifyError) as error:
+            ngspice.SimulationError, xschem.XschemError, verify.VerifyError, thd.ThdError) as error:
         raise SystemExit(f"binsize size: {error}") from None
 
     table = lookup.load(alpf.DEVICE, "tt")

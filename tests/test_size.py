@@ -34,18 +34,19 @@ def test_optimiser_finds_a_known_optimum():
     assert list(again) == list(found)
 
 
-def figures(idd=19.0, cin=0.1, thd=None, noise=None, gain=None, headroom=0.3):
+def figures(idd=19.0, cin=0.1, thd=None, noise=None, gain=None, headroom=0.3, drop=0.5):
     thd = thd or {corner: -63.0 for corner in CORNERS}
     noise = noise or {corner: 5.0 for corner in CORNERS}
     gain = gain or {corner: 10.0 for corner in CORNERS}
     return size.Figures(noise=noise, gain_db=gain, thd_db=thd, cin_pf={corner: cin for corner in CORNERS},
-                        headroom={corner: headroom for corner in size.HEADROOM_CORNERS}, idd_ua=idd, predictions={})
+                        headroom={corner: headroom for corner in CORNERS}, idd_ua=idd, predictions={},
+                        tail_drop={corner: drop for corner in CORNERS})
 
 
 @pytest.mark.parametrize("changed, broken", [
-    ({"idd": 19.81}, "supply current"), ({"cin": 0.401}, "input capacitance at tt"),
-    ({"thd": {corner: -60.9 for corner in CORNERS}}, "calibrated THD at tt"),
-    ({"headroom": 0.099}, "headroom at ss_cold"),
+    ({"idd": 19.81}, "supply current"), ({"cin": 0.401}, "input capacitance at ff_cold_rc_high"),
+    ({"thd": {corner: -60.9 for corner in CORNERS}}, "calibrated THD at ff_cold_rc_high"),
+    ({"headroom": 0.099}, "headroom at ff_cold_rc_high"), ({"drop": 0.399}, "tail source drop at ff_cold_rc_high"),
     ({"gain": dict(zip(CORNERS, (8.69, 10, 10, 10, 10, 11.2)))}, "least gain at tt"),
     ({"gain": dict(zip(CORNERS, (8.9, 10, 10, 10, 10, 11.31)))}, "greatest gain at ff_cold_rc_high"),
     ({"gain": dict(zip(CORNERS, (9.7, 10, 10, 10, 10, 10.71)))}, "gain centre"),
@@ -55,7 +56,7 @@ def test_constraint_just_past_its_bound(changed, broken):
 
 
 @pytest.mark.parametrize("changed", [{"idd": 19.79}, {"cin": 0.399}, {"thd": {corner: -61.1 for corner in CORNERS}},
-                                     {"headroom": 0.101}])
+                                     {"headroom": 0.101}, {"drop": 0.401}])
 def test_constraint_just_inside_its_bound(changed):
     assert size.violated(figures(**changed), 0.0) == {}
 
@@ -63,7 +64,7 @@ def test_constraint_just_inside_its_bound(changed):
 def test_calibration_moves_the_thd_bound():
     found = figures(thd={corner: -62.0 for corner in CORNERS})
     assert size.violated(found, 0.0) == {}
-    assert list(size.violated(found, 1.5)) == ["calibrated THD at tt"]
+    assert list(size.violated(found, 1.5)) == ["calibrated THD at ff_cold_rc_high"]
 
 
 @pytest.mark.parametrize("worst", ["ff_hot", "ss_cold"])
@@ -78,6 +79,27 @@ def test_worst_noise_corner_first_and_last(index):
     noise = {corner: 5.0 + 0.01 * position for position, corner in enumerate(CORNERS)}
     noise[CORNERS[index]] = 6.2
     assert figures(noise=noise).worst_noise == (CORNERS[index], 6.2)
+
+
+@pytest.mark.parametrize("order", [CORNERS, CORNERS[::-1]])
+def test_tie_goes_to_the_same_corner_in_either_order(order):
+    values = {corner: 6.1 if corner.startswith("ff_hot") else 5.0 for corner in order}
+    assert size.worst(values) == ("ff_hot", 6.1)
+    assert size.worst({corner: -value for corner, value in values.items()}, least=True) == ("ff_hot", -6.1)
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ss_hot_rc_low"])
+def test_headroom_and_tail_drop_judged_at_every_corner(corner):
+    found = figures()
+    found.headroom[corner] = 0.05
+    found.tail_drop[corner] = 0.3
+    assert list(size.violated(found, 0.0)) == [f"headroom at {corner}", f"tail source drop at {corner}"]
+
+
+def test_every_margin_counted():
+    found = figures()
+    found.pole_hz = {corner: 100e3 for corner in CORNERS}
+    assert len(size.margins(found, 0.0)) == size.MARGINS
 
 
 def test_trim_stops_after_three_iterations():
@@ -104,10 +126,14 @@ def test_trim_of_a_linear_gain_converges():
 def test_infeasible_specification_writes_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(size, "IDD_MAX_UA", 5.0)
     out = tmp_path / "sizing.toml"
+    calibration = tmp_path / "thd_calibration.toml"
+    committed = (ROOT / "blocks" / "alpf" / "thd_calibration.toml").read_bytes()
+    calibration.write_bytes(committed)
     with pytest.raises(SystemExit, match="supply current misses"):
         size.main(["alpf", "--popsize", "5", "--maxiter", "2", "--out", str(out), "--runs", str(tmp_path / "runs"),
-                   "--calibration", str(ROOT / "blocks" / "alpf" / "thd_calibration.toml")])
+                   "--calibration", str(calibration)])
     assert not out.exists()
+    assert calibration.read_bytes() == committed
 
 
 def test_missing_tables_fail(tmp_path, monkeypatch):
@@ -131,7 +157,7 @@ def test_garbled_calibration_fails(tmp_path):
         size.main(["alpf", "--calibration", str(path), "--out", str(tmp_path / "sizing.toml")])
 
 
-def test_first_cut_variables_round_trip():
+def test_first_cut_variables_give_its_widths():
     values = [8, 16, 1.5, math.log10(4e-6 / 400), 2.0, math.log10(4e-6 / 200), 10.0, math.log10(0.5e-6 / 2),
               1.0, math.log10(0.5e-6 / 2.5), 19.9, 104.0, 7.35, 0.3, 0.0]
     stage = size.stage_of(values, rounded=True)
