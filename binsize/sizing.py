@@ -152,22 +152,25 @@ def rppd_length(resistance, width):
     return (resistance - 2 * RPPD_END_OHM_UM / width) * body_width / RPPD_SHEET_OHM
 
 
+def on_grid(value, step=GRID_UM):
+    return round(round(value / step) * step, 6)
+
+
 def mirror_resistors(stage):
     """The source resistor of every device of the gate line, or an empty dict without one.
 
     rppd.mirror_source is the reference's resistor. Each mirror gets one of the same width whose
-    length gives the reference's resistance times the reference's units over its own, so that
-    every device drops the same voltage.
+    resistance is the reference's times ibias over the mirror's own branch current, so that every
+    device drops the same voltage.
     """
     part = stage["rppd"].get("mirror_source")
     if not part:
         return {}
-    reference = stage["mos"]["reference"]["units"]
-    target = rppd_typical(part["w_um"], part["l_um"]) * reference
+    bias = stage["bias"]
+    drop = rppd_typical(part["w_um"], part["l_um"]) * bias["ibias_ua"]
     found = {"reference": dict(part)}
     for name in ("follower_source", "tail_source"):
-        length = rppd_length(target / stage["mos"][name]["units"], part["w_um"])
-        length = round(round(length / GRID_UM) * GRID_UM, 6)
+        length = on_grid(rppd_length(drop / bias[MIRRORS[name][1]], part["w_um"]))
         if length < MIN_RPPD_UM - 1e-9:
             raise SizingError(f"rppd.mirror_source.l_um: {part['l_um']:g} um scales to {length:g} um in the "
                               f"source of mos.{name}, below the kit's {MIN_RPPD_UM} um")

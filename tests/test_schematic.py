@@ -79,7 +79,7 @@ def test_committed_schematic_is_written_from_the_committed_sizing(tmp_path):
 
 def edited(tmp_path, old, new):
     text = SIZING.read_text()
-    assert old in text
+    assert text.count(old) == 1
     path = tmp_path / "sizing.toml"
     path.write_text(text.replace(old, new, 1))
     return path
@@ -128,6 +128,17 @@ def test_mirror_source_resistor_in_every_gate_line_device(tmp_path):
         resistance = sizing.rppd_typical(0.5, float(resistor[2]["l"].rstrip("u")))
         assert resistance * count == pytest.approx(sizing.rppd_typical(0.5, 577.0), rel=1e-4), device
     assert len(found) == len(FIRST_CUT) + 4
+
+
+# a mirror of wider units carries its current in fewer of them, and its resistor follows the current
+def test_mirror_source_resistor_follows_the_branch_current(tmp_path):
+    narrow = sizing.mirror_resistors(sizing.load(edited(tmp_path, "[cmim.pole]", MIRROR_SOURCE + "[cmim.pole]")))
+    wide = edited(tmp_path, "[cmim.pole]", MIRROR_SOURCE + "[cmim.pole]")
+    text = wide.read_text().replace("[mos.follower_source]\nw_um = 4.0\nl_um = 10.0\nfingers = 1\nunits = 4",
+                                    "[mos.follower_source]\nw_um = 8.0\nl_um = 10.0\nfingers = 2\nunits = 2")
+    assert text != wide.read_text()
+    wide.write_text(text)
+    assert sizing.mirror_resistors(sizing.load(wide)) == narrow
 
 
 # every device of the gate line drops the same voltage, so the branch currents keep their ratios
