@@ -6,8 +6,10 @@ import itertools
 import os
 import pathlib
 import shlex
+import tomllib
 
-from . import files, ngspice, verify
+from . import files, ngspice, size, verify
+from .stages import alpf
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -16,16 +18,36 @@ TEMPERATURES = (-40, 27, 85)
 SUPPLIES = (3.0, 3.3, 3.6)
 BIASES = (0.8, 1.2)
 
-# rows that the study judges: figure, bound, and whether the bound is a least or a greatest value
-ROWS = {
-    "gain_min": ("ac", "gain_min_db", 8.5, "min"),
-    "gain_max": ("ac", "gain_max_db", 11.5, "max"),
-    "idd": ("op", "idd_ua", 20.0, "max"),
-    "headroom": ("op", "headroom_v", 0.1, "min"),
-    "noise": ("noise", "vn_uvrms", 6.0, "max"),
-}
-FIGURES = {"op": ["idd_ua", "pair_headroom_v", "tail_headroom_v", "follower_source_headroom_v"],
+SPECIFICATION_ROWS = ("gain_min", "gain_max", "idd", "noise")
+BIAS_ROWS = ("gain_min", "gain_max", "headroom")
+FIGURES = {"op": ["idd_ua", "ibias_v", "pair_headroom_v", "tail_headroom_v", "follower_source_headroom_v"],
            "ac": ["gain_min_db", "gain_max_db"], "noise": ["vn_uvrms"]}
+
+
+class CrossingsError(ValueError):
+    pass
+
+
+def rows(path=alpf.LIMITS):
+    """Rows that the study judges: bench, figure, bound, min or max, and the one supply it is judged at.
+
+    The specification's rows come from its limits file, and the headroom row is the sizer's.
+    """
+    try:
+        spec = {row["name"]: row for row in tomllib.loads(pathlib.Path(path).read_text())["spec"]}
+        found = {}
+        for name in SPECIFICATION_ROWS:
+            row = spec[name]
+            bench, figure = row["figure"].split(".")
+            kind = "min" if "min" in row else "max"
+            found[name] = (bench, figure, float(row[kind]), kind, row.get("at", {}).get("vdd"))
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CrossingsError(f"{path}: no usable specification rows ({type(error).__name__}: {error})") from None
+    found["headroom"] = ("op", "headroom_v", size.HEADROOM_V, "min", None)
+    return {name: found[name] for name in ("gain_min", "gain_max", "idd", "headroom", "noise")}
+
+
+ROWS = rows()
 
 
 def name_of(process, passives, temperature, vdd, ibias=1.0):
@@ -59,16 +81,23 @@ def simulate(point, benches, netlist, include, folder):
             found.update({name: values[name] for name in FIGURES[bench]})
     except (ngspice.SimulationError, verify.VerifyError) as error:
         return {"error": str(error)}
+    return checked(point, found)
+
+
+def checked(point, found):
+    """The op figures with the least headroom added, or an error where ibias sits outside the supply."""
+    if "ibias_v" in found and not 0.0 <= found["ibias_v"] <= point["vdd"]:
+        return {"error": f"false operating point, v(ibias) = {found['ibias_v']:.4g} V"}
     if "pair_headroom_v" in found:
         found["headroom_v"] = min(found["pair_headroom_v"], found["tail_headroom_v"], found["follower_source_headroom_v"])
     return found
 
 
-def judge(point, figures):
+def judge(point, figures, only=None):
     """Per row: (figure, margin) where the point's benches measure it; a failed run fails every row."""
     verdicts = {}
-    for row, (bench, figure, bound, kind) in ROWS.items():
-        if row == "idd" and point["vdd"] != 3.3:
+    for row, (bench, figure, bound, kind, vdd) in ROWS.items():
+        if (only and row not in only) or (vdd is not None and point["vdd"] != vdd):
             continue
         if "error" in figures:
             verdicts[row] = (None, None)
@@ -100,13 +129,10 @@ def run(netlist, include, folder, jobs, with_bias=True):
             figures[point["name"]] = futures[point["name"]].result()
             results[point["name"]] = judge(point, figures[point["name"]])
 
-        # the bias current at tt and at the two points of least gain or headroom margin
+        # the bias current at tt and at the worst points of the gain and headroom rows
         extra = []
         if with_bias:
-            ranked = sorted((min((margin for row, (_, margin) in results[point["name"]].items()
-                                  if row in ("gain_min", "gain_max", "headroom") and margin is not None),
-                                 default=-1e9), point["name"]) for point in base)
-            chosen = [name for _, name in ranked[:2]]
+            chosen = {worst(results, row)[0] for row in BIAS_ROWS}
             starts = [dict(process="tt", passives="typ", temperature=27, vdd=3.3)]
             starts += [dict((key, point[key]) for key in ("process", "passives", "temperature", "vdd"))
                        for point in base if point["name"] in chosen]
@@ -120,14 +146,16 @@ def run(netlist, include, folder, jobs, with_bias=True):
     return base, results, figures, bias
 
 
-def report(base, results, figures, bias, command, commit):
+def report(base, results, figures, bias, command, commit, sizing):
     lines = ["# alpf crossings", "",
              f"Generated by `{command}` at commit {commit}; do not edit. The op, ac and noise benches ran on the "
-             "schematic of the committed sizing at every crossing of MOS corner, passives (RES and CAP together), "
-             "temperature and supply. The supply current is judged at 3.3 V only. Headroom is the least VSD less "
-             "VDSAT of the pair, the tail devices and the follower current sources, against the sizer's 0.1 V.", "",
+             f"schematic of `{sizing}` at every crossing of MOS corner, passives (RES and CAP together), "
+             f"temperature and supply. The supply current is judged at {ROWS['idd'][4]:g} V only. Headroom is the "
+             "least VSD less VDSAT of the pair, the tail devices and the follower current sources, against the "
+             f"sizer's {size.HEADROOM_V:g} V. A point whose ibias pin settles outside 0 V to its supply has a false "
+             "operating point and fails.", "",
              "## Worst point of each row", "", "| Row | Bound | Worst point | Figure | Points that miss |", "|---|---|---|---|---|"]
-    for row, (_, figure, bound, kind) in ROWS.items():
+    for row, (_, figure, bound, kind, _) in ROWS.items():
         found = worst(results, row)
         misses = sum(1 for verdicts in results.values() if row in verdicts and row in failing(verdicts))
         shown = "failed" if found is None or found[1][0] is None else f"{found[1][0]:.4g}"
@@ -145,15 +173,17 @@ def report(base, results, figures, bias, command, commit):
                      f"{values['idd_ua']:.2f} | {values['headroom_v']:.3f} | {values['vn_uvrms']:.3f} | {missed} |")
     lines += ["", "## Bias current", "",
               "The specification states its rows at the nominal 1 uA, so these points judge headroom only and report "
-              "gain, noise and current.", "",
-              "| Point | Least gain (dB) | Greatest gain (dB) | Supply (uA) | Headroom (V) | Noise (uVrms) |",
-              "|---|---|---|---|---|---|"]
+              "gain, noise and current. They run at tt and at the worst points of the least gain, the greatest gain "
+              "and the headroom above.", "",
+              "| Point | Least gain (dB) | Greatest gain (dB) | Supply (uA) | Headroom (V) | Noise (uVrms) | Misses |",
+              "|---|---|---|---|---|---|---|"]
     for name, (point, values) in bias.items():
         if "error" in values:
-            lines.append(f"| {name} | failed: {values['error'][:80]} | | | | |")
+            lines.append(f"| {name} | failed: {values['error'][:80]} | | | | | headroom |")
             continue
+        missed = ", ".join(failing(judge(point, values, only=("headroom",)))) or "none"
         lines.append(f"| {name} | {values['gain_min_db']:.2f} | {values['gain_max_db']:.2f} | {values['idd_ua']:.2f} | "
-                     f"{values['headroom_v']:.3f} | {values['vn_uvrms']:.3f} |")
+                     f"{values['headroom_v']:.3f} | {values['vn_uvrms']:.3f} | {missed} |")
     return "\n".join(lines) + "\n"
 
 
@@ -176,8 +206,12 @@ def main(argv):
         raise SystemExit(f"binsize crossings: {error}") from None
     base, results, figures, bias = run(folder / "alpf.spice", folder / "sizing.inc", folder, options.jobs)
     with files.replacing(options.report) as stream:
-        stream.write(report(base, results, figures, bias, command, verify.commit()).encode())
+        stream.write(report(base, results, figures, bias, command, verify.commit(), options.sizing).encode())
     failed = [name for name, verdicts in results.items() if failing(verdicts)]
     for name in failed:
         print(f"{name}: misses {', '.join(failing(results[name]))}")
-    print(f"{options.report}: {len(base)} points, {len(failed)} miss a row")
+    starved = [name for name, (point, values) in bias.items() if failing(judge(point, values, only=("headroom",)))]
+    for name in starved:
+        print(f"{name}: misses headroom")
+    print(f"{options.report}: {len(base)} points, {len(failed)} miss a row; {len(bias)} bias points, "
+          f"{len(starved)} short of headroom")

@@ -56,3 +56,43 @@ def test_failed_simulation_is_reported_failed(tmp_path):
 def test_ninety_points():
     names = [point["name"] for point in crossings.points()]
     assert len(names) == len(set(names)) == 90
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_goes_to_the_same_point_in_either_order(order):
+    results = {name: crossings.judge(POINT, figures(vn_uvrms=noise))
+               for name, noise in [("alpha", 6.2), ("middle", 5.0), ("omega", 6.2)][::order]}
+    assert crossings.worst(results, "noise")[0] == "alpha"
+    failed = crossings.judge(POINT, {"error": "no run"})
+    results = {name: failed for name in ("omega", "alpha")[::order]}
+    assert crossings.worst(results, "noise")[0] == "alpha"
+
+
+@pytest.mark.parametrize("ibias, false", [(1.5, False), (3.3, False), (3.31, True), (-0.01, True), (1e15, True)])
+def test_false_operating_point_fails(ibias, false):
+    found = crossings.checked(POINT, figures(ibias_v=ibias, pair_headroom_v=0.5, tail_headroom_v=0.2,
+                                             follower_source_headroom_v=0.3))
+    assert ("error" in found) == false
+    verdicts = crossings.judge(POINT, found)
+    assert set(crossings.failing(verdicts)) == (set(verdicts) if false else set())
+
+
+@pytest.mark.parametrize("headroom, missed", [(0.099, ["headroom"]), (0.101, [])])
+def test_bias_point_judged_on_headroom_only(headroom, missed):
+    point = dict(POINT, ibias=1.2, name="tt_bcs_+27c_3.3v_1.2ua")
+    values = figures(headroom_v=headroom, idd_ua=23.4, gain_max_db=11.8)
+    assert crossings.failing(crossings.judge(point, values, only=("headroom",))) == missed
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]]\nname = \"gain_min\"\n", "this is not toml ["])
+def test_missing_or_garbled_limits_fail(tmp_path, text):
+    path = tmp_path / "alpf.limits.toml"
+    path.write_text(text)
+    with pytest.raises(crossings.CrossingsError, match="no usable specification rows"):
+        crossings.rows(path)
+
+
+def test_rows_follow_the_specification():
+    assert crossings.ROWS["gain_min"][2:4] == (8.5, "min")
+    assert crossings.ROWS["idd"][2:] == (20.0, "max", 3.3)
+    assert crossings.ROWS["noise"][2:4] == (6.0, "max")
