@@ -282,33 +282,30 @@ class Grid:
     NAMES = ("gm", "gds", "gmb", "vdsat", "cgg", "cgs", "cgd", "cgb", "thermal", "flicker", "vgs")
     LOGARITHMIC = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "thermal", "flicker")
     POINTS = 161
-    STEP = 0.005
 
     def __init__(self, table):
         from scipy.interpolate import RegularGridInterpolator
 
         self.table = table
         shape = tuple(table.axes[axis].size for axis in AXES)
-        count = int(round((table.vgs_range[1] - table.vgs_range[0]) / self.STEP)) + 1
-        vgs = np.linspace(*table.vgs_range, count)
-        currents = {node: table._physical("id", table.node_curve("id", node)(vgs)) for node in np.ndindex(shape)}
-        highest = max(float(current.max()) for current in currents.values())
+
+        # from the peak of gm/ID up, the part that the accurate lookup by gm/ID covers
+        curves = {}
+        for node in np.ndindex(shape):
+            vgs, _ = table.node_range(node)
+            curves[node] = vgs, table._physical("id", table.node_curve("id", node)(vgs))
+        highest = max(float(current.max(initial=0.0)) for _, current in curves.values())
         self.density = np.linspace(np.log(table.minimum_id), np.log(highest), self.POINTS)
         values = np.full(shape + (self.POINTS, len(self.NAMES)), np.nan)
-        for node, current in currents.items():
-            # from the peak of gm/ID up, the part that the accurate lookup by gm/ID covers
-            conducting = current >= table.minimum_id
-            ratio = np.where(conducting, table._physical("gm", table.node_curve("gm", node)(vgs)) /
-                             np.maximum(current, table.minimum_id), -np.inf)
-            conducting &= np.arange(vgs.size) >= int(np.argmax(ratio))
-            density = np.log(current[conducting])
+        for node, (vgs, current) in curves.items():
+            density = np.log(np.maximum(current, 1e-300))
             if density.size < 2 or not np.all(np.diff(density) > 0):
                 raise TableError(f"{table.path}: ID does not rise with VGS at node {node}")
             for index, name in enumerate(self.NAMES):
                 if name == "vgs":
-                    curve = vgs[conducting]
+                    curve = vgs
                 else:
-                    curve = table._physical(name, table.node_curve(name, node)(vgs[conducting]))
+                    curve = table._physical(name, table.node_curve(name, node)(vgs))
                 if name in self.LOGARITHMIC:
                     curve = np.log(np.maximum(curve, 1e-300))
                 values[node + (slice(None), index)] = np.interp(self.density, density, curve,

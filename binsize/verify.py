@@ -43,7 +43,9 @@ def judge(model, simulated, limit=LIMIT):
     if not (math.isfinite(model) and math.isfinite(simulated)) or simulated == 0:
         raise VerifyError(f"no comparison of {model!r} with {simulated!r}")
     difference = model / simulated - 1
-    return difference, abs(difference) <= limit
+
+    # a difference of exactly the limit is within it on either side, whatever the rounding
+    return difference, abs(difference) <= limit * (1 + 1e-9)
 
 
 def moved(text, process, res, cap, vdd, temp):
@@ -65,7 +67,7 @@ def at_corner(text, corner):
 
 
 def corner_process(corner):
-    return {"tt": "tt", "ss_cold": "ss", "ss_hot": "ss", "ff_cold": "ff", "ff_hot": "ff"}[corner.table]
+    return next(process for (process, _), table in alpf.TABLES.items() if table == corner.table)
 
 
 def place_bench(run, bench, netlist, include, text):
@@ -186,8 +188,7 @@ def report(results, command):
         total_model = sum(model for _, model, _ in contributors)
         total_spice = sum(spice for _, _, spice in contributors)
         lines += ["", "Noise density at 1 kHz and tt, referred to the sensor source, by contributor. ngspice's "
-                  "figures are its per-device contributions, which do not add up to its total where the drain "
-                  "and gate noise of a device are correlated.", "",
+                  "figures are its per-device contributions, which add in power to its total.", "",
                   "| Contributor | Model (nV/rtHz) | Model share | ngspice (nV/rtHz) | ngspice share |", "|---|---|---|---|---|"]
         for name, model, spice in contributors:
             lines.append(f"| {name.replace('_', ' ')} | {math.sqrt(model) * 1e9:.2f} | {model / total_model:.1%} | "

@@ -4,7 +4,7 @@ import pathlib
 import shutil
 import tempfile
 
-from binsize import characterise, ngspice, sizing, xschem
+from binsize import characterise, ngspice, sizing, verify, xschem
 from tests.test_benches import CASES, bench_copy
 
 FOLLOWER_SOURCES = ("xm3", "xm3c", "xm4", "xm4c")
@@ -18,11 +18,6 @@ def run_folder(tmp_path, prefix):
     return pathlib.Path(tempfile.mkdtemp(prefix=prefix, dir=tmp_path))
 
 
-def corner_lines(corner):
-    library, temperature = characterise.CORNERS[corner]
-    return f".lib cornerMOShv.lib {library}\n.temp {temperature}\n"
-
-
 def bench_noise(folder, netlist, include, corner):
     """Integrated input noise (V^2) of the noise bench on a netlist.
 
@@ -30,10 +25,8 @@ def bench_noise(folder, netlist, include, corner):
     """
     deck = bench_copy(folder, "noise", netlist)
     shutil.copy(include, deck.parent)
-    text = deck.read_text()
-    if ".lib cornerMOShv.lib mos_tt\n" not in text:
-        raise ValueError(f"{deck.name} has no mos_tt line to set the corner on")
-    deck.write_text(text.replace(".lib cornerMOShv.lib mos_tt\n", corner_lines(corner), 1))
+    library, temperature = characterise.CORNERS[corner]
+    deck.write_text(verify.moved(deck.read_text(), library.removeprefix("mos_"), "typ", "typ", 3.3, temperature))
     return (ngspice.run(deck, ["vn_uvrms"])["vn_uvrms"] * 1e-6) ** 2
 
 

@@ -8,6 +8,7 @@ from binsize.stages import alpf
 from tests import misses
 from tests.noise_terms import current_source_term, follower_term
 from tests.test_benches import CASES, ROOT
+from tests.test_schematic import edited
 
 FIRST_CUT = CASES / "first_cut.toml"
 NOISY = CASES / "sizing_noisy_sources.toml"
@@ -16,14 +17,6 @@ NOISY = CASES / "sizing_noisy_sources.toml"
 @pytest.fixture(scope="module")
 def first_cut():
     return alpf.evaluate(sizing.load(FIRST_CUT), "tt")
-
-
-def edited(tmp_path, old, new):
-    text = FIRST_CUT.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "sizing.toml"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 # A_sf gm RL / D with the follower and pair values looked up at the model's own operating point
@@ -64,15 +57,20 @@ def test_rppd_against_a_single_resistor_run(tmp_path, corner, res, temperature):
     deck = tmp_path / "rppd_noise.sp"
     deck.write_text((CASES / "rppd_noise.sp").read_text().format(res=res, temperature=temperature, width=1,
                                                                  length=76.9, current="4e-6"))
-    values = ngspice.run(deck, ["resistance", "density_1hz", "density_10khz"])
+    values = ngspice.run(deck, ["resistance", "density_1hz", "density_100hz", "density_10khz"])
     resistance, thermal, flicker = alpf.rppd({"w_um": 1.0, "l_um": 76.9}, alpf.corners()[corner], 4e-6)
     assert resistance == pytest.approx(values["resistance"], rel=0.01)
     assert thermal + flicker == pytest.approx(values["density_1hz"], rel=0.05)
+
+    # flicker is a fair share at 100 Hz, so this point holds its exponent
+    assert flicker / 1e2 ** alpf.RPPD_BFN > 0.2 * thermal
+    assert thermal + flicker / 1e2 ** alpf.RPPD_BFN == pytest.approx(values["density_100hz"], rel=0.02)
     assert thermal + flicker / 1e4 ** alpf.RPPD_BFN == pytest.approx(values["density_10khz"], rel=0.05)
     assert flicker > 10 * thermal
 
 
-@pytest.mark.parametrize("ratio, within", [(1.101, False), (1.099, True), (0.899, False), (0.901, True)])
+@pytest.mark.parametrize("ratio, within", [(1.101, False), (1.099, True), (1.1, True), (0.899, False), (0.901, True),
+                                           (0.9, True)])
 def test_ten_percent_judgement(ratio, within):
     assert verify.judge(ratio * 2.5, 2.5)[1] is within
     assert verify.judge(ratio * 2.5, 2.5)[0] == pytest.approx(ratio - 1)

@@ -7,7 +7,7 @@ import tomllib
 
 from scipy import optimize
 
-from .. import lookup, sizing
+from .. import characterise, lookup, sizing
 
 DEVICE = "sg13_hv_pmos"
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -22,8 +22,8 @@ BAND = (100.0, 1e4)
 SIGNAL_PEAK = 0.05
 
 # process corners of the tables by process and temperature
-TABLES = {("tt", 27): "tt", ("ss", -40): "ss_cold", ("ss", 85): "ss_hot", ("ff", -40): "ff_cold",
-          ("ff", 85): "ff_hot"}
+TABLES = {(library.removeprefix("mos_"), temperature): name
+          for name, (library, temperature) in characterise.CORNERS.items()}
 
 # rppd (r3_cmc of the kit): sheet resistance by corner, width offsets of the subcircuit and the
 # model, end resistance per end, temperature coefficients and flicker noise
@@ -120,7 +120,8 @@ def operate(table, name, device, current, vds, vsb, guess=None):
     """Operating point of a device class carrying current (A), values scaled to its width.
 
     gm/ID is solved so that ID/W matches, first by the secant method from a guess (the previous
-    pass of the operating point), then by bisection over the table's whole range.
+    pass of the operating point), then by Brent's method over the gm/ID range of the nodes read at
+    the point.
     """
     width = device["w_um"] * device["units"]
     wanted = current / width

@@ -1,4 +1,4 @@
-alpf first-cut device operating points at tt
+alpf device operating points and branch currents
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
