@@ -180,7 +180,7 @@ Schematic
 
 ``binsize schematic alpf [SIZING]`` checks the sizing and writes ``blocks/alpf/alpf.sch`` with the kit's xschem symbols (sg13_hv_pmos, rppd, cap_cmim) joined by net labels, the benches' include ``blocks/alpf/benches/sizing.inc`` with the sizing's ``vin_dc``, and xschem's netlist of the schematic, ``build/netlist/alpf.spice``, which signoff simulates as the stage. xschem runs in batch with the kit's ``xschemrc`` and writes the schematic as a ``.subckt`` with the pins in the order of ``alpf.sym``. ``--sch``, ``--include`` and ``--netlist`` write elsewhere. Nothing is written unless the sizing is sound and xschem netlists the schematic. A missing xschem, a failing xschem or a symbol that it cannot find stops the command with xschem's message.
 
-``make`` writes the schematic and the include into ``build/xschem`` from the committed sizing, and signoff's ``rebuilt`` check holds the committed files equal to them. After a change of the sizing, ``binsize schematic alpf`` writes the committed files again. The symbol ``blocks/alpf/alpf.sym`` is drawn by hand and kept.
+``make`` writes the schematic and the include into ``build/xschem`` from the committed sizing, and signoff's ``rebuilt`` check holds the committed files equal to them. After a change of the sizing, ``binsize schematic alpf`` writes the committed files again. The symbol ``blocks/alpf/alpf.sym`` is a source file, not generated, and kept.
 
 Stage model
 -----------
@@ -288,20 +288,22 @@ The fingers of every device are at most 10 um wide. The constraints are the spec
    * - THD estimate plus the calibration factor
      - at most -61 dB at every corner
    * - headroom, VSD less VDSAT less the signal's peak at the device
-     - at least 0.1 V at ss_cold, ff_hot_low and ff_cold_rc_high, with the output peak (gain times 25 mV) at the pair and the input peak (25 mV) at the followers and their current sources' cascodes
+     - at least 0.1 V at every corner, with the output peak (gain times 25 mV) at the pair and the input peak (25 mV) at the followers and their current sources' cascodes
+   * - VSD of the tail mirror device (M7)
+     - at least 0.4 V at every corner, the own goal of the sign-off configuration
    * - drawn area of the gates, resistor bodies and CL
      - at most 10000 um2, half the area row, the rest for wiring, rings and dummies
    * - differential pole
      - 60 kHz to 200 kHz at every corner, so that the gain at 10 kHz falls by less than 0.2 dB and CL stays small
 
-The optimiser holds back a small allowance from each margin (0.05 dB of THD, 0.02 dB of gain, 2 mV of headroom, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
+The optimiser holds back a small allowance from each margin (0.05 dB of THD, 0.02 dB of gain, 2 mV of headroom and of the tail drop, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
 
 The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The factor in ``blocks/alpf/thd_calibration.toml`` is used for the optimisation, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at the six corners until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count and time of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
 
 Crossings
 ---------
 
-``binsize crossings alpf [SIZING]`` writes the schematic of a sizing and runs the op, ac and noise benches at the 90 crossings of MOS corner (tt, ss, ff, sf, fs), passives (RES and CAP together at bcs or wcs), temperature (-40, 27 and 85 C) and supply (3.0, 3.3 and 3.6 V), one ngspice run per folder under ``--runs`` and ``-j`` runs at once. It then runs the same benches with ``ibias`` at 0.8 uA and 1.2 uA at tt and at the two crossings of least gain or headroom margin. Each crossing is judged against the gain rows, the supply current at 3.3 V, 0.1 V of headroom (the least VSD less VDSAT of the pair, the tail devices and the follower current sources) and the noise row. A crossing whose run fails is reported as failed on every row. ``--report`` (``reports/alpf/crossings.md``) gives the worst crossing of each row and every crossing's figures, with the command and the commit. The bias points judge headroom only and report gain, noise and current.
+``binsize crossings alpf [SIZING]`` writes the schematic of a sizing and runs the op, ac and noise benches at the 90 crossings of MOS corner (tt, ss, ff, sf, fs), passives (RES and CAP together at bcs or wcs), temperature (-40, 27 and 85 C) and supply (3.0, 3.3 and 3.6 V), one ngspice run per folder under ``--runs`` and ``-j`` runs at once. It then runs the same benches with ``ibias`` at 0.8 uA and 1.2 uA at tt and at the worst crossings of the least gain, the greatest gain and the headroom. Each crossing is judged against the gain rows and the supply current at 3.3 V, as ``signoff/alpf.limits.toml`` states them, the sizer's 0.1 V of headroom (the least VSD less VDSAT of the pair, the tail devices and the follower current sources) and the noise row. A crossing whose run fails, or whose ibias pin settles outside 0 V to its supply, is reported as failed on every row. ``--report`` (``reports/alpf/crossings.md``) gives the worst crossing of each row and every crossing's figures, with the command and the commit. The bias points are judged on headroom only and report gain, noise and current.
 
 Distortion
 ----------

@@ -19,17 +19,17 @@ Findings of the first review
      - Pair well on the tail node. gmb/gm of 0.45 to 0.50 enters the degeneration, so a stage sized to 10 dB lands near 7.8 dB and the noise of Rs rises by 2.2.
      - binding rows (gain, noise)
      - Each pair device sits in its own n-well tied to its source. The model uses gmb wherever a bulk is not on its source.
-     - ac bench at every corner (exists). Prediction check and a one-pair run against the model are open (sizer).
+     - ac bench at every corner. ``binsize verify alpf`` holds gm of M5 and M6 within 0.4% and the gain within 0.2% of ngspice on eight sizings (``reports/alpf/prediction.md``). No run of a lone pair device against the model was written.
    * - 2
      - Follower driven from the 2 pF sensor. Its own noise is raised by (Cm + Cgd + Cgs + Cgb)/(Cm + Cgd), because the floating gate follows the source.
      - binding row (noise)
      - The model carries the capacitive factor, characterisation adds floating-gate runs, and the budget starts from a short, wide follower.
-     - ``test_follower_floating_gate_noise_against_capacitive_factor``: a 400/1.5 um follower at 4 uA from the sensor in ngspice against the ideal-gate noise from the tables times the factor, with capacitances from the tables. The tables hold floating-gate runs at 10 um. The noise bench at every corner (exists, 5.23 to 7.24 uVrms on the first cut). Open: the model's follower term at two sizes (model).
+     - ``test_follower_floating_gate_noise_against_capacitive_factor``: a 400/1.5 um follower at 4 uA from the sensor in ngspice against the ideal-gate noise from the tables times the factor, with capacitances from the tables. The tables hold floating-gate runs at 10 um. The noise bench at every corner (5.23 to 7.24 uVrms on the first cut). ``test_follower_term_against_a_follower_run`` holds the model's follower term at two sizes (case 17).
    * - 3
      - Noise power rises by about 25% from 27 C to 85 C, more than the margin of the noise budget.
      - binding row (noise)
      - The sizer minimises the largest noise over 27 C and 85 C, with attempts recorded from the first sizing.
-     - Noise bench at every corner (exists). On the first cut it gives 6.27 uVrms at tt, 7.07 at ff_hot and 7.24 at ss_hot_rc_low, 15% more than at tt. Open: record of attempts (sizer).
+     - Noise bench at every corner (exists). On the first cut it gives 6.27 uVrms at tt, 7.07 at ff_hot and 7.24 at ss_hot_rc_low, 15% more than at tt. The sized stage gives 5.47 uVrms at tt and 6.24 at ss_hot_rc_low, and its three attempts are recorded in ``reports/alpf/noise_attempts.md``.
    * - 4
      - Per-device noise terms of a follower exceed its total in the stage, which looked like an OSDI noise fault. The excess is the capacitive factor of case 2, and PSP's drain and gate noise are correlated.
      - prediction check
@@ -49,22 +49,22 @@ Findings of the first review
      - The outputs sit at A D/(A_sf gm/ID), well above the planned 0.5 V, and the pair leaves saturation at ff_hot, where the gain falls to 7.26 dB.
      - binding row (gain)
      - The sizer holds every device at VDSAT plus 100 mV plus the output swing at the slow and fast corners and at both ends of the bias range. Tables are made at five process and temperature pairs.
-     - op bench at every corner (exists). It prints the tail drops and the least VSD less VDSAT of the pair, the tail devices and the follower current sources, which own rows with goals hold to at least 0.1 V. Open: the crossings study.
+     - op bench at every corner (exists). It prints the tail drops and the least VSD less VDSAT of the pair, the tail devices and the follower current sources, which own rows with goals hold to at least 0.1 V. On the sized stage the crossings study (``reports/alpf/crossings.md``) finds at least 0.229 V at the 90 crossings, and at least 0.188 V at 0.8 and 1.2 uA.
    * - 8
      - With ibias at 1.2 uA every branch scales, so the supply-current row fails at that crossing by construction.
      - crossings, release
      - The supply-current row is judged at the nominal 1 uA and 3.3 V. Runs at 0.8 and 1.2 uA report the current without holding it to the row.
-     - idd row at 3.3 V at every corner (exists). Open: crossings study.
+     - idd row at 3.3 V at every corner. The crossings study reports 15.6 uA and 23.4 uA at 0.8 and 1.2 uA without holding them to the row, and at most 19.51 uA at 3.3 V over the 90 crossings at 1 uA.
    * - 9
      - THD in the weak-inversion limit is 17 dB pessimistic and would push Rs to 38 kohm.
      - binding row (noise), through the sizer
      - x is taken from the pair's gm/ID in the tables, and the estimate is calibrated once against the thd bench at ss_cold.
-     - thd bench at every corner (exists, -62.1 dB at ss_cold and -59.0 dB at ff_hot_low on the first cut, so case 14 stands). Open: calibration test (sizer).
+     - thd bench at every corner (exists, -62.1 dB at ss_cold and -59.0 dB at ff_hot_low on the first cut, so case 14 stands). ``test_calibration_moves_the_thd_bound``. The sizer calibrates on its own pair at the worst corner (case 14).
    * - 10
      - Gain spread of about plus or minus 1.05 dB over the corners, so a typical gain inside plus or minus 0.5 dB of 10 dB can leave the window.
      - binding row (gain)
      - The typical gain is centred on the midpoint of the corner spread, and the sizer trims RL by simulation.
-     - ac bench at every corner (exists). Open: sizer test of the trim loop.
+     - ac bench at every corner. ``test_trim_stops_after_three_iterations``, ``test_trim_of_a_linear_gain_converges``. The sized stage's midpoint is 9.93 dB on the ac bench after the trim.
    * - 11
      - The follower-area fault can only be caught where the noise row passes.
      - sign-off (faults)
@@ -97,12 +97,12 @@ Cases of the second review
      - THD constrained at ss_cold alone. The hot corners with bcs resistors bind, and the calibration of the estimate moves with the pair's size.
      - binding row (THD)
      - The sizer constrains the worst table corner, each with its own rppd value, and calibrates on the sized pair.
-     - thd bench at every corner (exists). The first cut gives -62.1 dB at ss_cold and -59.0 dB at ff_hot and ff_hot_low (``reports/alpf/first_cut.md``), so the case stands. Open: the calibration on the sized pair (sizer).
+     - thd bench at every corner (exists). The first cut gives -62.1 dB at ss_cold and -59.0 dB at ff_hot and ff_hot_low (``reports/alpf/first_cut.md``), so the case stands. ``test_thd_binds_where_it_is_worst``. The sizer measured -0.25 dB on the sized pair at ss_hot_rc_low (``blocks/alpf/thd_calibration.toml``), and the sized stage gives -62.12 dB at worst (ff_hot_low) on the thd bench.
    * - 15
      - Gain at an ``ibias`` of 0.8 uA falls to 8.19 dB at ss_hot_rc_low, and six corners with a 20% bias range span more than the 3 dB window.
      - crossings study
      - The rows are stated at the nominal 1 uA. The 0.8 and 1.2 uA runs judge headroom only and report gain, noise and current.
-     - Open: crossings study (``binsize:alpf_crossings``).
+     - ``binsize crossings alpf`` at tt and at two points with bcs passives and 3.0 V (``reports/alpf/crossings.md``). On the sized stage the gain falls to 8.44 dB at ss, 85 C and 0.8 uA, so the case stands, and the headroom stays at least 0.188 V.
    * - 16
      - A source resistor in the follower mirrors but not in the reference changes their current with the corner, because the low-voltage cascode pins the cascode source.
      - binding row (supply current)
