@@ -102,7 +102,7 @@ Cases of the second review
      - Gain at an ``ibias`` of 0.8 uA falls to 8.19 dB at ss_hot_rc_low, and six corners with a 20% bias range span more than the 3 dB window.
      - crossings study
      - The rows are stated at the nominal 1 uA. The 0.8 and 1.2 uA runs judge headroom only and report gain, noise and current.
-     - ``binsize crossings alpf`` at tt and at two points with bcs passives and 3.0 V (``reports/alpf/crossings.md``). On the sized stage the gain falls to 8.44 dB at ss, 85 C and 0.8 uA, so the case stands, and the headroom stays at least 0.188 V.
+     - ``binsize crossings alpf`` at tt, at ss with bcs passives, 85 C and 3.0 V, and at ff with wcs passives, -40 C and 3.3 V (``reports/alpf/crossings.md``). On the sized stage the gain falls to 8.44 dB at ss, 85 C and 0.8 uA, so the case stands, rises to 11.03 dB at ff, -40 C and 1.2 uA, and the headroom stays at least 0.188 V.
    * - 16
      - A source resistor in the follower mirrors but not in the reference changes their current with the corner, because the low-voltage cascode pins the cascode source.
      - binding row (supply current)
