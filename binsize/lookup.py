@@ -210,11 +210,17 @@ class Table:
     def gm_id_range(self, l, vsb, vds):
         """Lowest and highest gm/ID that every node read at the point reaches above its peak."""
         stencil = self.stencil(l, vsb, vds)
-        ranges = [self.node_range((i, j, k))[1]
-                  for i in stencil[0][0] for j in stencil[1][0] for k in stencil[2][0]]
-        if any(ratio.size < 2 for ratio in ranges):
+        found = self._stencil_range(tuple(tuple(indices) for indices, _, _ in stencil))
+        if found is None:
             raise RangeError(f"{self._where()}: no conducting point at L = {l:g} um, "
                              f"VSB = {vsb:g} V, VDS = {vds:g} V")
+        return found
+
+    @functools.lru_cache(maxsize=8192)
+    def _stencil_range(self, indices):
+        ranges = [self.node_range((i, j, k))[1] for i in indices[0] for j in indices[1] for k in indices[2]]
+        if any(ratio.size < 2 for ratio in ranges):
+            return None
         return max(ratio.min() for ratio in ranges), min(ratio[0] for ratio in ranges)
 
     def _solve(self, node, gm_id):
@@ -282,6 +288,7 @@ class Grid:
     NAMES = ("gm", "gds", "gmb", "vdsat", "cgg", "cgs", "cgd", "cgb", "thermal", "flicker", "vgs")
     LOGARITHMIC = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "thermal", "flicker")
     POINTS = 161
+    MARGIN = 0.01
 
     def __init__(self, table):
         from scipy.interpolate import RegularGridInterpolator
@@ -326,6 +333,18 @@ class Grid:
     def at(self, l, vsb, vds, width, current):
         """Every quantity of a device of width (um) carrying current (A), scaled to its width."""
         return self.many([(l, vsb, vds, width, current)])[0]
+
+    def within(self, l, vsb, vds, gm_id):
+        """RangeError where the accurate lookup would refuse a gm/ID that the grid gives at a point.
+
+        Between nodes the grid reaches further into weak inversion than the accurate lookup, which
+        takes only the gm/ID that every node it reads reaches, so a sizing found on the grid is
+        checked here before the accurate model sees it.
+        """
+        low, high = self.table.gm_id_range(l, vsb, vds)
+        if not low * (1 + self.MARGIN) <= gm_id <= high * (1 - self.MARGIN):
+            raise RangeError(f"{self.table._where()}: gm/ID = {gm_id:.4g} S/A is outside {low:.4g} to {high:.4g} S/A, "
+                             f"less a margin of {self.MARGIN:.1%}, at L = {l:g} um, VSB = {vsb:g} V, VDS = {vds:g} V")
 
     def many(self, devices):
         """at() for a list of (l, vsb, vds, width, current) in one interpolation."""

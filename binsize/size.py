@@ -68,7 +68,7 @@ PENALTY = 100.0
 ESTIMATES = {"architecture": "thd_db", "series": "thd_series_db"}
 
 # what the optimiser holds back from each margin (um2, pF, dB, dB, V, V, decades)
-ROUNDING = {"area": 50.0, "cin": 0.001, "gain": 0.02, "thd": 0.05, "headroom": 0.002, "drop": 0.002, "pole": 0.02}
+ROUNDING = {"area": 50.0, "cin": 0.001, "gain": 0.02, "thd": 0.2, "headroom": 0.002, "drop": 0.002, "pole": 0.02}
 MARGINS = 11
 
 

@@ -245,7 +245,7 @@ With no sizing named, it checks the committed sizing and the off-optimum sizings
 Sizer
 -----
 
-``binsize size alpf`` sizes the stage by differential evolution with a fixed seed (``--seed``, 1 by default) and then SLSQP on the continuous variables from the best point, both on the stage model with the tables sampled again on the current density (``lookup.Grid``), on one core. The objective is the largest integrated noise over the six corners of the specification. Every constraint is evaluated at every corner, and the optimiser works to a penalty of 100 per unit of any margin that is missed.
+``binsize size alpf`` sizes the stage by differential evolution with a fixed seed (``--seed``, 1 by default) and then SLSQP on the continuous variables from the best point, both on the stage model with the tables sampled again on the current density (``lookup.Grid``), on one core. Between grid nodes the sampled tables reach further into weak inversion than the accurate lookup, which takes only the gm/ID that every node it reads reaches, so every device's gm/ID is held 1% inside the accurate lookup's range at the point (``Grid.within``), and a sizing found on the sampled tables can be evaluated accurately. The objective is the largest integrated noise over the six corners of the specification. Every constraint is evaluated at every corner, and the optimiser works to a penalty of 100 per unit of any margin that is missed.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,7 @@ The fingers of every device are at most 10 um wide. The constraints are the spec
    * - differential pole
      - 60 kHz to 200 kHz at every corner, so that the gain at 10 kHz falls by less than 0.2 dB and CL stays small
 
-The optimiser holds back a small allowance from each margin (0.05 dB of THD, 0.02 dB of gain, 2 mV of headroom and of the tail drop, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
+The optimiser holds back a small allowance from each margin (0.2 dB of THD, 0.02 dB of gain, 2 mV of headroom and of the tail drop, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
 
 The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The factor in ``blocks/alpf/thd_calibration.toml`` is used for the optimisation, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at the six corners until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count and time of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
 

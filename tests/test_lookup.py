@@ -318,3 +318,54 @@ def test_follower_floating_gate_noise_against_capacitive_factor(pmos, follower):
           f"uV2 (without the divider {ideal * factor ** 2 * 1e12:.4g}), ngspice {follower['floating']['vn2'] * 1e12:.4g} uV2")
     assert factor > 1.4
     assert ideal * (factor / divider) ** 2 == pytest.approx(follower["floating"]["vn2"], rel=0.10)
+
+
+# the sizer's sampled grid against the accurate lookup
+
+def grid_takes(grid, l, vsb, vds, density):
+    try:
+        grid.within(l, vsb, vds, grid.at(l, vsb, vds, 1.0, density)["gm_id"])
+        return True
+    except lookup.RangeError:
+        return False
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot", "ss_cold"])
+def test_grid_takes_only_what_the_accurate_lookup_takes(corner):
+    from binsize.stages import alpf
+
+    table, grid = lookup.load("sg13_hv_pmos", corner), lookup.grid("sg13_hv_pmos", corner)
+    rng = np.random.default_rng(7)
+    densities = np.exp(np.linspace(grid.density[0], grid.density[-1], 400))
+    checked = 0
+    for _ in range(12):
+        l = float(np.exp(rng.uniform(*np.log(table.axes["l"][[0, -1]]))))
+        vsb = float(rng.choice([0.0, rng.uniform(*table.axes["vsb"][[0, -1]])]))
+        vds = float(rng.uniform(*table.axes["vds"][[0, -1]]))
+        taken = np.flatnonzero([grid_takes(grid, l, vsb, vds, density) for density in densities])
+        for index in taken[[0, 1, -1]] if taken.size > 1 else []:
+            alpf.operate(table, "M", {"w_um": 1.0, "l_um": l, "units": 1}, densities[index], vds, vsb)
+            checked += 1
+    assert checked >= 24
+
+
+@pytest.mark.parametrize("factor, taken", [(1 - lookup.Grid.MARGIN - 1e-4, True), (1 - lookup.Grid.MARGIN + 1e-4, False)])
+def test_grid_margin_at_the_weak_end(factor, taken):
+    grid = lookup.grid("sg13_hv_pmos", "tt")
+    low, high = grid.table.gm_id_range(1.2, 0.3, 1.4)
+    if taken:
+        grid.within(1.2, 0.3, 1.4, high * factor)
+    else:
+        with pytest.raises(lookup.RangeError, match="less a margin"):
+            grid.within(1.2, 0.3, 1.4, high * factor)
+
+
+@pytest.mark.parametrize("factor, taken", [(1 + lookup.Grid.MARGIN + 1e-4, True), (1 + lookup.Grid.MARGIN - 1e-4, False)])
+def test_grid_margin_at_the_strong_end(factor, taken):
+    grid = lookup.grid("sg13_hv_pmos", "tt")
+    low, high = grid.table.gm_id_range(1.2, 0.3, 1.4)
+    if taken:
+        grid.within(1.2, 0.3, 1.4, low * factor)
+    else:
+        with pytest.raises(lookup.RangeError, match="less a margin"):
+            grid.within(1.2, 0.3, 1.4, low * factor)

@@ -135,3 +135,16 @@ def test_series_estimate_follows_the_pair(tmp_path, width, fingers, length):
 def test_pole_in_the_planned_band(path):
     poles = [alpf.evaluate(sizing.load(path), corner, fast=True).pole_hz for corner in alpf.corners()]
     assert 60e3 <= min(poles) and max(poles) <= 200e3
+
+
+# the sizer's fast model against the accurate one, on the committed sizing and the first cut
+@pytest.mark.parametrize("path", [ROOT / "blocks" / "alpf" / "sizing.toml", FIRST_CUT])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot_rc_low"])
+def test_fast_model_against_the_accurate_one(path, corner):
+    stage = sizing.load(path)
+    fast, accurate = alpf.evaluate(stage, corner, fast=True), alpf.evaluate(stage, corner)
+    assert fast.noise_uvrms == pytest.approx(accurate.noise_uvrms, rel=0.01)
+    assert fast.gain == pytest.approx(accurate.gain, rel=0.01)
+    assert fast.thd_series_db == pytest.approx(accurate.thd_series_db, abs=0.2)
+    for name in ("M1", "M3", "M5", "M7"):
+        assert fast.devices[name]["gm"] == pytest.approx(accurate.devices[name]["gm"], rel=0.02), name

@@ -252,6 +252,9 @@ def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
         previous = state
     else:
         raise ModelError(f"the operating point at {corner.name} did not settle in {iterations} iterations")
+    if fast:
+        for name, (kind, _) in classes.items():
+            grid.within(devices[kind]["l_um"], vsb.get(name, 0.0), vsd[name], found[name]["gm_id"])
 
     for name, values in found.items():
         values["vsd"] = vsd[name]
@@ -323,7 +326,10 @@ def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
     if fast:
         rows = [(devices["pair"]["l_um"], 0.0, vsd["M5"], devices["pair"]["w_um"] * devices["pair"]["units"], current)
                 for current in currents]
-        around = [values["gm"] for values in grid.many(rows)]
+        shifted = grid.many(rows)
+        for values in shifted:
+            grid.within(devices["pair"]["l_um"], 0.0, vsd["M5"], values["gm_id"])
+        around = [values["gm"] for values in shifted]
     else:
         around = [operate(table, "M5", devices["pair"], current, vsd["M5"], 0.0, m5["gm_id"])["gm"]
                   for current in currents]
