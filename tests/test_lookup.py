@@ -349,23 +349,18 @@ def test_grid_takes_only_what_the_accurate_lookup_takes(corner):
     assert checked >= 24
 
 
-@pytest.mark.parametrize("factor, taken", [(1 - lookup.Grid.MARGIN - 1e-4, True), (1 - lookup.Grid.MARGIN + 1e-4, False)])
-def test_grid_margin_at_the_weak_end(factor, taken):
-    grid = lookup.grid("sg13_hv_pmos", "tt")
-    low, high = grid.table.gm_id_range(1.2, 0.3, 1.4)
-    if taken:
-        grid.within(1.2, 0.3, 1.4, high * factor)
-    else:
-        with pytest.raises(lookup.RangeError, match="less a margin"):
-            grid.within(1.2, 0.3, 1.4, high * factor)
+MARGIN = lookup.Grid.MARGIN
 
 
-@pytest.mark.parametrize("factor, taken", [(1 + lookup.Grid.MARGIN + 1e-4, True), (1 + lookup.Grid.MARGIN - 1e-4, False)])
-def test_grid_margin_at_the_strong_end(factor, taken):
+@pytest.mark.parametrize("end, factor, taken", [
+    (1, 1 - MARGIN - 1e-4, True), (1, 1 - MARGIN + 1e-4, False),
+    (0, 1 + MARGIN + 1e-4, True), (0, 1 + MARGIN - 1e-4, False),
+])
+def test_grid_margin_at_both_ends(end, factor, taken):
     grid = lookup.grid("sg13_hv_pmos", "tt")
-    low, high = grid.table.gm_id_range(1.2, 0.3, 1.4)
+    gm_id = grid.table.gm_id_range(1.2, 0.3, 1.4)[end] * factor
     if taken:
-        grid.within(1.2, 0.3, 1.4, low * factor)
+        grid.within(1.2, 0.3, 1.4, gm_id)
     else:
         with pytest.raises(lookup.RangeError, match="less a margin"):
-            grid.within(1.2, 0.3, 1.4, low * factor)
+            grid.within(1.2, 0.3, 1.4, gm_id)
