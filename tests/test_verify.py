@@ -2,9 +2,9 @@ import dataclasses
 
 import pytest
 
-from binsize import verify
+from binsize import thd, verify, xschem
 from binsize.stages import alpf
-from tests.test_benches import ROOT
+from tests.test_benches import CASES, ROOT
 
 FIRST_CUT = str(ROOT / "tests" / "cases" / "first_cut.toml")
 
@@ -54,3 +54,21 @@ def test_missing_device_density_fails(tmp_path):
                                               "onoise_n.xdut.xm1.nsg13_hv_pmos = 3e-9\n")
     with pytest.raises(verify.VerifyError, match="no density of .*xm2"):
         verify.contributions(deck)
+
+
+# the first Newton step from 0 V on the outputs met a singular matrix on these sizings, which the
+# ngspice runner fails; the nodeset of stage.inc starts the outputs near their level
+@pytest.mark.parametrize("case, bench, corner", [
+    ("sizing_singular_ac.toml", "ac", "tt"), ("sizing_singular_thd.toml", "thd", "ss_hot_rc_low"),
+])
+def test_no_singular_matrix_at_the_operating_point(tmp_path, case, bench, corner):
+    out = tmp_path / "out"
+    out.mkdir()
+    xschem.write(CASES / case, out / "alpf.sch", out / "alpf.spice", out / "sizing.inc")
+    figures = ["gain_min_db"] if bench == "ac" else []
+    deck, values = verify.run_bench(tmp_path, bench, out / "alpf.spice", out / "sizing.inc", alpf.corners()[corner],
+                                    figures)
+    if bench == "ac":
+        assert 8.5 < values["gain_min_db"] < 11.5
+    else:
+        assert thd.thd(*thd.read(deck.parent / "thd.dat"))["thd_db"] < -60

@@ -9,8 +9,9 @@ vdd vdd 0 dc {vdd} ac {vdd_ac}
 ibias ibias 0 dc {ibias_dc}
 
 * one sizing converged at tt to v(ibias) near 1e15 V with no warning, so the solver starts near
-* the reference's own level and op prints the node
-.nodeset v(ibias)={vdd-1.8}
+* the reference's own level and op prints the node; two others met a singular matrix at the
+* first step from 0 V on the outputs, which start near their level of about 0.4 V
+.nodeset v(ibias)={vdd-1.8} v(outp)=0.4 v(outn)=0.4
 .option reltol=1e-5 vntol=1e-8
 
 * stage and load
