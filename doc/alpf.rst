@@ -158,7 +158,7 @@ The table gives the sized stage on its schematic at the six corners of the speci
      - 74.8
      - 74.5
 
-The noise row is missed at ff_hot, ff_hot_low and ss_hot_rc_low, and met at the other three corners. Three attempts on it are recorded in ``reports/alpf/noise_attempts.md``. Every other row is met, THD by 2.1 dB at ff_hot_low. The offset of 40 mismatch samples at tt is 2.32 mV as three standard deviations about the mean. The differential pole lies at 230 kHz (cold corners) to 318 kHz (hot corners), above the 60 kHz to 200 kHz where "binsize architecture" (section "Operating point and budgets") places it, which is a listed miss. The least headroom, VSD less VDSAT, is 0.23 V in the tail and follower current sources at ss_hot_rc_low and 0.55 V in the pair at ff_hot. At the 90 crossings of MOS corner, passives, temperature and supply (``reports/alpf/crossings.md``), the gain stays within 9.12 dB to 10.73 dB and the headroom above 0.229 V, and the noise is worst at ss with wcs passives, 85 C and 3.0 V, 6.39 uVrms.
+The noise row is missed at ff_hot, ff_hot_low and ss_hot_rc_low, and met at the other three corners. Four attempts on it are recorded in ``reports/alpf/noise_attempts.md``. Every other row is met, THD by 2.1 dB at ff_hot_low. The offset of 40 mismatch samples at tt is 2.32 mV as three standard deviations about the mean. The differential pole lies at 230 kHz (cold corners) to 318 kHz (hot corners), above the 60 kHz to 200 kHz where "binsize architecture" (section "Operating point and budgets") places it, which is a listed miss. The least headroom, VSD less VDSAT, is 0.23 V in the tail and follower current sources at ss_hot_rc_low and 0.55 V in the pair at ff_hot. At the 90 crossings of MOS corner, passives, temperature and supply (``reports/alpf/crossings.md``), the gain stays within 9.12 dB to 10.73 dB and the headroom above 0.229 V, and the noise is worst at ss with wcs passives, 85 C and 3.0 V, 6.39 uVrms.
 
 At ss_hot_rc_low the model's figures that the sizer wrote into the sizing file (its table ``predicted``) split the noise power of 38.8 uV2 as followers 46%, Rs 20%, pair 11%, RL 11%, the sensor's 1 Tohm resistors 6% and the follower current sources 5%.
 

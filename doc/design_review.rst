@@ -29,7 +29,7 @@ Findings of the first review
      - Noise power rises by about 25% from 27 C to 85 C, more than the margin of the noise budget.
      - binding row (noise)
      - The sizer minimises the largest noise over 27 C and 85 C, with attempts recorded from the first sizing.
-     - Noise bench at every corner (exists). On the first cut it gives 6.27 uVrms at tt, 7.07 at ff_hot and 7.24 at ss_hot_rc_low, 15% more than at tt. The sized stage gives 5.47 uVrms at tt and 6.24 at ss_hot_rc_low, and its three attempts are recorded in ``reports/alpf/noise_attempts.md``.
+     - Noise bench at every corner (exists). On the first cut it gives 6.27 uVrms at tt, 7.07 at ff_hot and 7.24 at ss_hot_rc_low, 15% more than at tt. The sized stage gives 5.47 uVrms at tt and 6.24 at ss_hot_rc_low, and its four attempts are recorded in ``reports/alpf/noise_attempts.md``.
    * - 4
      - Per-device noise terms of a follower exceed its total in the stage, which looked like an OSDI noise fault. The excess is the capacitive factor of case 2, and PSP's drain and gate noise are correlated.
      - prediction check

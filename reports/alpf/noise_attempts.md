@@ -27,9 +27,9 @@ What limits it: the THD constraint sets the degeneration, and Rs is then a fifth
 
 Run: `binsize size alpf` on the code of commit 3db9ab1, seed 1, population 15 per variable, 120 generations, starting from the first cut's calibration of the series estimate (+0.51 dB at ff_hot_low). The sizing is kept as `tests/cases/sizing_attempt2.toml`. Its figures on the schematic come from `signoff run signoff/alpf.toml` on the working tree of commit 3db9ab1 with this sizing written to `blocks/alpf`.
 
-What changed: the THD constraint uses the third order of the pair from its own I(VSG) (design review, case 26), whose calibration stays within -0.3 to +0.5 dB over pairs from 50/2 um to 800/4 um.
+What changed: the THD constraint uses the third order of the pair from its own I(VSG) (design review, case 26), whose calibration stays within -0.3 to +0.51 dB over pairs from 50/2 um to 800/4 um and the first cut's 200/2 um.
 
-The optimiser took 31076 model evaluations in 828 s on one core in one round. The sized pair measured a calibration of -0.25 dB at ss_hot_rc_low, below the +0.51 dB that the optimisation assumed, so the sizing stood with 0.76 dB of THD margin beyond the guard, which the noise did not use.
+The optimiser took 31076 model evaluations in 828 s on one core in one round. The sized pair measured a calibration of -0.25 dB at ss_hot_rc_low, below the +0.51 dB that the optimisation assumed, so the sizing stood. Its model THD with its own calibration is -62.19 dB at worst, 1.19 dB inside the guard, and the thd bench gives -62.12 dB (ff_hot_low).
 
 | Corner | Model (uVrms) | ngspice (uVrms) | THD, thd bench (dB) |
 |---|---|---|---|
@@ -42,7 +42,7 @@ The optimiser took 31076 model evaluations in 828 s on one core in one round. Th
 
 The sizing: followers 426.6/0.91 um at 4.0 uA, pair 888/2.87 um at 5.25 uA each, tail 10.5 uA, mirrors 1.76/9.86 um per unit with a 0.24 V drop in every source, cascodes 4.35/0.48 um, Rs 19.8 kohm, RL 89 kohm, CL 2.7 pF, `vin_dc` 0.231 V, 19.5 uA. At ss_hot_rc_low the model's figures in the sizing file (its table `predicted`) split the 38.8 uV2 as followers 46%, Rs 20%, pair 11%, RL 11%, sensor resistors 6% and follower current sources 5%.
 
-What limits it: the same as in attempt 1. Both optimisers land on the same noise with different pairs and cascodes, which points to the THD constraint and the supply current, not to the search. The unused THD margin is worth about 0.03 uVrms: 0.76 dB of THD is 3% of degeneration, so 4% of Rs and 0.3 uV2 of its noise.
+What limits it: not the THD constraint. With the +0.51 dB that the optimisation assumed, the model's worst THD of the rounded sizing still sits 0.43 dB inside the guard. The area guard binds: the drawn area is 9914 um2 of 10000 um2, 36 um2 beyond the optimiser's hold-back, and the pair alone takes 5098 um2. The supply current is at its largest step, 19.5 uA, because the branches move in steps of 0.5 uA and the next step breaks 19.8 uA. These margins come from `binsize.size.margins` on the committed sizing with the accurate lookup at commit 3aaf6f9. The unused THD margin of 1.19 dB is worth about 0.04 uVrms: the degeneration D = 2.74 at ss_hot_rc_low may fall by 5%, which is 7% of Rs and about 0.55 uV2 of its noise.
 
 ## Attempt 3: the pole held to its band, a second seed
 
@@ -50,10 +50,44 @@ Run: `binsize size alpf --seed 2 --out build/size/attempt3_sizing.toml --calibra
 
 What changed: the differential pole is held to 60 kHz to 200 kHz at every corner, as the architecture places it, and the optimiser starts from another seed. The re-sampled tables hold only the densities that the accurate lookup covers, because two runs had ended on a pair below the peak of gm/ID that the accurate check could not read.
 
-The first round predicted 6.527 uVrms at ss_hot_rc_low, and its pair measured +0.34 dB, so the sizing stood. The trim of RL then stopped on the ac bench with ngspice's "singular matrix: check node xdut.sn", so the run wrote nothing. That failure is not explained yet. The same code with seed 1 (`binsize size alpf` at commit 6d1d887, 31037 evaluations in 914 s) wrote a sizing that predicts 6.435 uVrms. On its schematic (`signoff run signoff/alpf.toml` at commit d67d7ec) it gives 6.452 uVrms at ss_hot_rc_low and 6.294 at ff_hot, THD of -62.76 dB, a pole of 101 kHz to 145 kHz and 18.5 uA. It leaves 1 uA and 1.8 dB of THD unused, and its tail mirror device drops 0.353 V against the goal of 0.4 V, so it was not committed.
+The first round predicted 6.527 uVrms at ss_hot_rc_low, and its pair measured +0.34 dB, so the sizing stood. The trim of RL then stopped on the ac bench with ngspice's "singular matrix: check node xdut.sn", so the run wrote nothing. The cause was found later: the first Newton step of the operating point from 0 V on the outputs meets a singular matrix on that sizing, and the ngspice runner fails on the message even where gmin stepping recovers. The benches now start the outputs near their level (commit 724ef9c), and `tests/cases/sizing_singular_ac.toml` keeps the sizing with a test. The same code with seed 1 (`binsize size alpf` at commit 6d1d887, 31037 evaluations in 914 s) wrote a sizing that predicts 6.435 uVrms. On its schematic (`signoff run signoff/alpf.toml` at commit d67d7ec) it gives 6.452 uVrms at ss_hot_rc_low and 6.294 at ff_hot, THD of -62.76 dB, a pole of 101 kHz to 145 kHz and 18.5 uA. It leaves 1 uA and 1.8 dB of THD unused, and its tail mirror device drops 0.353 V against the goal of 0.4 V, so it was not committed.
 
 What limits it: with CL large enough for the pole, the area guard leaves less room for the pair and the followers, and the optimiser did not find the current and THD margin that remained.
 
+## Attempt 4: the present sizer, eight seeds
+
+Runs: `binsize size alpf --seed N --out ... --calibration ... --runs ...` with the committed calibration (-0.26 dB) as the start, population 15 per variable, 120 generations, seeds 2, 3, 4 and 6 on the code of commit b952ded and seeds 1, 5, 7 and 8 on that of commit 724ef9c, which differ only in the benches' nodeset. The sizing of seed 1, which `make size` writes, is kept as `tests/cases/sizing_attempt4.toml` and was run through signoff. The others were not, because each predicts more noise than it.
+
+What changed from attempt 3: headroom is held at every corner, not three, the tail mirror device is held to its own goal of 0.4 V, and the sampled tables are held inside the accurate lookup's range (commits 3aaf6f9 and b952ded). The pole stays in its band.
+
+| Seed | Predicted noise at ss_hot_rc_low (uVrms) | Rounds | Smallest margins of the written sizing, each in its own unit |
+|---|---|---|---|
+| 1 | 6.347 | 2 | tail source drop, gain centre, headroom, pole |
+| 2 | 6.427 | 1 | tail source drop, gain centre, headroom, pole |
+| 3 | 6.401 | 1 | tail source drop, pole, headroom |
+| 4 | 6.689 | 1 | pole, tail source drop |
+| 5 | 6.384 | 2 | tail source drop, pole, headroom |
+| 6 | 6.452 | 1 | headroom, tail source drop, area |
+| 7 | 6.470 | 1 | tail source drop, pole, headroom |
+| 8 | 6.724 | 1 | tail source drop, headroom, THD, pole |
+
+Before these two commits, seed 1 failed in two ways: the accurate check of its rounded optimum refused the reference cascode 2% below the accurate lookup's weak-inversion end, and, with that mended, its thd bench met the singular matrix of attempt 3 (`tests/cases/sizing_singular_thd.toml`). A scratch run of the sizer of commit 3aaf6f9 with its area guard raised to 20000 um2, by a script outside the repository, predicted 6.421 uVrms with 12928 um2 drawn, so more area alone does not buy the noise back under these constraints.
+
+Seed 1 took 62164 model evaluations in 2216 s on one core over two rounds. Its pair measured +0.35 dB in the first round and +0.14 dB in the second, so the second sizing stood. On its schematic (`signoff run signoff/alpf.toml --only spec,goals` on a clone of commit 7ed0bd7 with this sizing) it gives:
+
+| Corner | Model (uVrms) | ngspice (uVrms) | THD, thd bench (dB) |
+|---|---|---|---|
+| tt | 5.575 | 5.575 | -65.03 |
+| ss_cold | 4.830 | 4.837 | -67.15 |
+| ff_hot | 6.223 | 6.212 | -63.30 |
+| ff_hot_low | 6.223 | 6.212 | -63.30 |
+| ss_hot_rc_low | 6.347 | 6.365 | -63.45 |
+| ff_cold_rc_high | 4.709 | 4.716 | -67.10 |
+
+It meets every goal, its tail mirror device drops 0.400 V at ss_cold, its pole lies at 107 kHz to 153 kHz, and it draws 19.5 uA. The sizing: followers 427/0.91 um at 4.0 uA, pair 363/3.46 um at 5.25 uA each, tail 10.5 uA, CL 6.0 pF (63 x 63 um), `vin_dc` 0.21 V, 9749 um2 drawn.
+
+What limits it: the seeds end 6% apart, each held by a different pair of the pole, the tail mirror device's drop, the gain centre and the headroom at ss_hot_rc_low, so the search does not reach one optimum under these constraints. The best of them, seed 1, is 1.9% above attempt 2 in predicted noise and 2.0% on the schematic. Its CL of 6 pF for the pole takes 3969 um2 of the area guard, against 1772 um2 in attempt 2, and the pair shrinks from 888/2.87 um to 363/3.46 um, so its flicker noise rises.
+
 ## Conclusion
 
-The best figure of the attempts is attempt 2, 6.242 uVrms at ss_hot_rc_low on the schematic, which is the committed sizing. Its noise power at that corner, 38.8 uV2, must fall by 7% to meet the row. The followers (18 uV2, half of it flicker) sit at the optimum of their capacitive factor against the 2 pF sensor, the sensor's own resistors are 2.5 uV2, and the rest is thermal and flicker noise that only more current or less degeneration lowers. The degeneration is set by the THD guard of -61 dB and the current by the guard of 19.8 uA. Without either guard (THD at the row's -60 dB and 20 uA), an estimate from the contributors above, not a run, gives about 6.15 uVrms: 1 dB of THD is 4% of degeneration and so about 5% of Rs, and 2.6% more current lowers the thermal terms by as much. That agrees with the hand study (6.14 uVrms at -61.0 dB, 5.97 uVrms at -60.3 dB and 19.97 uA). The row is therefore out of reach for this topology within the sizer's guard bands, and it stays open with the best figure.
+The best figure of the attempts is attempt 2, 6.242 uVrms at ss_hot_rc_low on the schematic, which is the committed sizing. Its noise power at that corner, 38.8 uV2, must fall by 7% to meet the row. The followers (18 uV2, half of it flicker) sit at the optimum of their capacitive factor against the 2 pF sensor, the sensor's own resistors are 2.5 uV2, and the rest is thermal and flicker noise that only more current, more area or less degeneration lowers. In attempt 1 the THD guard of -61 dB set the degeneration. In attempt 2 the area guard and the current step held the sizing, with 1.2 dB of THD unused, worth about 0.04 uVrms. The present sizer, which also holds the pole band, the headroom at every corner and the tail mirror device's goal, ends 1.9% to 8% higher in predicted noise (attempt 4), because the capacitor for the pole takes area from the pair. Without the THD and current guards (THD at the row's -60 dB and 20 uA), an estimate from the contributors above, not a run, gives about 6.15 uVrms: 1 dB of THD is 4% of degeneration and so about 5% of Rs, and 2.6% more current lowers the thermal terms by as much. That agrees with the hand study (6.14 uVrms at -61.0 dB, 5.97 uVrms at -60.3 dB and 19.97 uA). The row is therefore out of reach for this topology within the sizer's guard bands, and it stays open with the best figure.
