@@ -8,10 +8,9 @@ import pathlib
 import shlex
 import tomllib
 
-from . import files, ngspice, size, verify
+from . import files, ngspice, size, verify, xschem
 from .stages import alpf
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("bcs", "wcs")
 TEMPERATURES = (-40, 27, 85)
@@ -188,8 +187,6 @@ def report(base, results, figures, bias, command, commit, sizing):
 
 
 def main(argv):
-    from . import xschem
-
     parser = argparse.ArgumentParser(prog="binsize crossings", description="the stage's benches at every crossing")
     parser.add_argument("stage", choices=["alpf"])
     parser.add_argument("sizing", nargs="?", default="blocks/alpf/sizing.toml")
