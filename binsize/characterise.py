@@ -13,7 +13,7 @@ import time
 
 import numpy as np
 
-from . import files, ngspice, tables
+from . import cli, files, ngspice, tables
 
 WIDTH = 10.0
 FINGERS = 2
@@ -392,7 +392,7 @@ def main(argv):
     parser.add_argument("--device", action="append", choices=sorted(DEVICES), help="default: both")
     parser.add_argument("--corner", action="append", choices=list(CORNERS), help="default: all five")
     parser.add_argument("--length", action="append", type=float, help="um; default: the whole L axis")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("-j", "--jobs", type=cli.job_count, default=os.cpu_count() or 1)
     parser.add_argument("--runs", default="build/characterise", help="folder of the run folders")
     parser.add_argument("--out", default=str(DATA), help="folder of the tables")
     parser.add_argument("--kit", default=ngspice.KIT)

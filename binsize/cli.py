@@ -1,5 +1,6 @@
 """binsize command line."""
 
+import argparse
 import importlib
 import sys
 
@@ -10,6 +11,17 @@ COMMANDS = {
     "size": ("sizing of a stage by scipy on its model", "binsize.size"),
     "crossings": ("the stage's benches at every crossing of the specification's ranges", "binsize.crossings"),
 }
+
+
+def job_count(text):
+    """An argparse type for -j: a whole number of at least 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} jobs; give at least 1")
+    return value
 
 
 def usage():

@@ -8,7 +8,7 @@ import pathlib
 import shlex
 import tomllib
 
-from . import files, ngspice, size, verify, xschem
+from . import cli, files, ngspice, size, verify, xschem
 from .stages import alpf
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -186,20 +186,31 @@ def report(base, results, figures, bias, command, commit, sizing):
     return "\n".join(lines) + "\n"
 
 
+def unrun(figures, bias):
+    """Points that gave no figures, each with the first error of its runs, the crossings first."""
+    found = [(name, values["error"]) for name, values in figures.items() if "error" in values]
+    found += [(name, values["error"]) for name, (_, values) in bias.items() if "error" in values]
+    return found
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="binsize crossings", description="the stage's benches at every crossing")
     parser.add_argument("stage", choices=["alpf"])
     parser.add_argument("sizing", nargs="?", default="blocks/alpf/sizing.toml")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("-j", "--jobs", type=cli.job_count, default=os.cpu_count() or 1)
     parser.add_argument("--runs", default="build/crossings", help="folder of the run folders")
     parser.add_argument("--report", default="reports/alpf/crossings.md")
     options = parser.parse_args(argv)
     command = "binsize crossings " + " ".join(shlex.quote(word) for word in argv)
     folder = pathlib.Path(options.runs).resolve()
     try:
+        files.writable(options.report)
+    except files.OutputError as error:
+        raise SystemExit(f"binsize crossings: --report {error}") from None
+    try:
         folder.mkdir(parents=True, exist_ok=True)
         xschem.write(options.sizing, folder / "alpf.sch", folder / "alpf.spice", folder / "sizing.inc")
-    except (xschem.XschemError, verify.sizing.SizingError) as error:
+    except (OSError, xschem.XschemError, verify.sizing.SizingError) as error:
         raise SystemExit(f"binsize crossings: {error}") from None
     base, results, figures, bias = run(folder / "alpf.spice", folder / "sizing.inc", folder, options.jobs)
     with files.replacing(options.report) as stream:
@@ -212,3 +223,11 @@ def main(argv):
         print(f"{name}: misses headroom")
     print(f"{options.report}: {len(base)} points, {len(failed)} miss a row; {len(bias)} bias points, "
           f"{len(starved)} short of headroom")
+
+    # a missed row is a finding of the study; a point without figures is a study that did not run
+    broken = unrun(figures, bias)
+    if broken:
+        for name, error in broken:
+            print(f"{name}: no figures: {error}")
+        raise SystemExit(f"binsize crossings: {len(broken)} of {len(base) + len(bias)} points gave no figures: "
+                         + ", ".join(name for name, _ in broken))

@@ -22,3 +22,24 @@ def replacing(path):
     except BaseException:
         os.unlink(partial)
         raise
+
+
+class OutputError(ValueError):
+    pass
+
+
+def writable(path):
+    """The path of a file to write, refused at once where its folder is missing or it names a folder.
+
+    Commands call this on their output options before they run anything, so a run of minutes does
+    not end in a file that cannot be written.
+    """
+    path = pathlib.Path(path)
+    folder = path.parent
+    if not folder.is_dir():
+        raise OutputError(f"{path}: folder {folder} does not exist")
+    if path.is_dir():
+        raise OutputError(f"{path}: is a folder, not a file")
+    if not os.access(folder, os.W_OK):
+        raise OutputError(f"{path}: folder {folder} is not writable")
+    return path

@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 KIT = "ihp-sg13g2"
@@ -65,6 +66,14 @@ def parse(text, source="output"):
     return found
 
 
+def program():
+    """The ngspice on PATH; SimulationError where there is none."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SimulationError("ngspice is not on PATH")
+    return found
+
+
 def execute(deck, kit=KIT):
     """Run a deck in batch in its own folder and return what ngspice printed on stdout.
 
@@ -78,8 +87,11 @@ def execute(deck, kit=KIT):
         environment = prepare(deck.parent, kit)
     except SimulationError as error:
         raise SimulationError(f"{deck.name}: {error}") from None
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                          capture_output=True, text=True)
+    try:
+        done = subprocess.run([program(), "-b", deck.name], cwd=deck.parent, env=environment,
+                              capture_output=True, text=True)
+    except (SimulationError, OSError) as error:
+        raise SimulationError(f"{deck.name}: {error}") from None
     text = done.stdout + "\n" + done.stderr
     (deck.parent / f"{deck.stem}.out").write_text(text)
     problems = [line.strip() for line in text.splitlines() if PROBLEM.match(line)]
@@ -104,7 +116,10 @@ def run(deck, figures=(), kit=KIT):
 
 def version():
     """The first line that ngspice prints of its version."""
-    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    try:
+        done = subprocess.run([program(), "-v"], capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"ngspice -v: {error}") from None
     for line in done.stdout.splitlines():
         if "ngspice" in line:
             return line.strip("* ").strip()

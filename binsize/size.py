@@ -289,7 +289,9 @@ def read_calibration(path=CALIBRATION, estimate="series"):
             raise SizingFailed(f"{path}: a calibration of the {data['estimate']} estimate, not of the {estimate} one")
     except FileNotFoundError:
         raise SizingFailed(f"{path}: no THD calibration") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+    except OSError as error:
+        raise SizingFailed(f"{path}: unreadable THD calibration ({error.strerror or error})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizingFailed(f"{path}: unreadable THD calibration ({error})") from None
     if not math.isfinite(value):
         raise SizingFailed(f"{path}: THD calibration is not a number")
@@ -401,6 +403,11 @@ def main(argv):
     options = parser.parse_args(argv)
     command = "binsize size " + " ".join(shlex.quote(word) for word in argv)
     runs = pathlib.Path(options.runs)
+    for option, path in (("--out", options.out), ("--calibration", options.calibration)):
+        try:
+            files.writable(path)
+        except files.OutputError as error:
+            raise SystemExit(f"binsize size: {option} {error}") from None
     try:
         factor, _ = read_calibration(options.calibration, options.estimate)
         corners = alpf.corners()

@@ -26,6 +26,10 @@ MIRRORS = {"follower_source": ("reference", "follower_ua"), "tail_source": ("ref
            "follower_cascode": ("reference_cascode", "follower_ua"), "tail_cascode": ("reference_cascode", "tail_ua")}
 RATIO_TOLERANCE = 1e-3
 
+# sizes that a mirror shares with its reference are compared to this part, because a width over a
+# finger count is not exact in floating point (3.3/3 is not 1.1)
+SIZE_TOLERANCE = 1e-6
+
 
 class SizingError(ValueError):
     pass
@@ -54,6 +58,10 @@ def section(table, key, where, keys):
         if name not in keys:
             raise SizingError(f"{where}.{key}.{name}: unknown key")
     return found
+
+
+def same(first, second):
+    return math.isclose(first, second, rel_tol=SIZE_TOLERANCE)
 
 
 def check_keys(table, where, keys):
@@ -114,12 +122,12 @@ def check(data):
     # a mirror copies its reference only at the same L and finger width, by its width in units
     for name, (reference, current) in MIRRORS.items():
         device, source = devices[name], devices[reference]
-        if device["l_um"] != source["l_um"]:
+        if not same(device["l_um"], source["l_um"]):
             raise SizingError(f"mos.{name}.l_um: {device['l_um']} um differs from mos.{reference}.l_um "
                               f"({source['l_um']} um)")
-        if device["w_um"] / device["fingers"] != source["w_um"] / source["fingers"]:
-            raise SizingError(f"mos.{name}.w_um: finger width {device['w_um'] / device['fingers']:g} um differs "
-                              f"from that of mos.{reference} ({source['w_um'] / source['fingers']:g} um)")
+        if not same(device["w_um"] / device["fingers"], source["w_um"] / source["fingers"]):
+            raise SizingError(f"mos.{name}.w_um: finger width {device['w_um'] / device['fingers']:.9g} um differs "
+                              f"from that of mos.{reference} ({source['w_um'] / source['fingers']:.9g} um)")
         ratio = device["w_um"] * device["units"] / (source["w_um"] * source["units"])
         wanted = bias[current] / bias["ibias_ua"]
         if abs(ratio / wanted - 1) > RATIO_TOLERANCE:
@@ -184,6 +192,8 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SizingError(f"{path}: no such sizing file") from None
+    except OSError as error:
+        raise SizingError(f"{path}: unreadable sizing file ({error.strerror or error})") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not a TOML file: {error}") from None
     try:

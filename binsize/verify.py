@@ -206,6 +206,11 @@ def main(argv):
     parser.add_argument("--report", help="markdown report to write, e.g. reports/alpf/prediction.md")
     options = parser.parse_args(argv)
     command = "binsize verify " + " ".join(shlex.quote(word) for word in argv)
+    try:
+        if options.report:
+            files.writable(options.report)
+    except files.OutputError as error:
+        raise SystemExit(f"binsize verify: --report {error}") from None
     corners = alpf.corners()
     results, failed = {}, []
     try:

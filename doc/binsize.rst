@@ -65,7 +65,7 @@ A request outside the table raises ``RangeError`` with the axis and its range, a
 Commands
 --------
 
-``binsize COMMAND --help`` describes each command. A wrong command or argument prints the usage and exits with status 2.
+``binsize COMMAND --help`` describes each command. A wrong command or argument prints the usage and exits with status 2, and so does a job count (``-j``) below 1. Every other failure ends the command with one line on standard error that names the path, the run or the key at fault, and status 1. Output options (``--report`` of ``verify`` and ``crossings``, ``--out`` and ``--calibration`` of ``size``) are checked before anything runs, and a file in a folder that does not exist is refused at once. A sizing or calibration file that is missing, is a folder or cannot be read is refused with its path, and a missing ngspice fails every run with the message that ngspice is not on PATH.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,28 @@ Commands
      - the sizing of the stage by scipy on its model
    * - ``binsize crossings alpf [SIZING]``
      - the op, ac and noise benches at every crossing of the specification's ranges
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Status 0
+     - Status 1
+   * - ``characterise``
+     - every run finished and every table is written
+     - a run failed or a table could not be written; no table is replaced
+   * - ``schematic``
+     - the schematic, the include and the netlist are written
+     - the sizing is refused or xschem failed; nothing is written
+   * - ``verify``
+     - every gating figure is within 10% of ngspice
+     - a figure differs by more than 10%, or a sizing, a bench or the model could not run
+   * - ``size``
+     - the sizing and the calibration are written
+     - no sizing met every constraint, or a run failed; nothing is written
+   * - ``crossings``
+     - every point gave its figures, whatever rows they miss
+     - a point gave no figures (a failed run or a false operating point); the report is still written, and the points are named
 
 Sizing file
 -----------
@@ -304,6 +326,8 @@ Crossings
 ---------
 
 ``binsize crossings alpf [SIZING]`` writes the schematic of a sizing and runs the op, ac and noise benches at the 90 crossings of MOS corner (tt, ss, ff, sf, fs), passives (RES and CAP together at bcs or wcs), temperature (-40, 27 and 85 C) and supply (3.0, 3.3 and 3.6 V), one ngspice run per folder under ``--runs`` and ``-j`` runs at once. It then runs the same benches with ``ibias`` at 0.8 uA and 1.2 uA at tt and at the worst crossings of the least gain, the greatest gain and the headroom. Each crossing is judged against the gain rows and the supply current at 3.3 V, as ``signoff/alpf.limits.toml`` states them, the sizer's 0.1 V of headroom (the least VSD less VDSAT of the pair, the tail devices and the follower current sources) and the noise row. A crossing whose run fails, or whose ibias pin settles outside 0 V to its supply, is reported as failed on every row. ``--report`` (``reports/alpf/crossings.md``) gives the worst crossing of each row and every crossing's figures, with the command and the commit. The bias points are judged on headroom only and report gain, noise and current.
+
+A crossing that misses a row is a finding of the study, printed with the rows it misses and listed in ``signoff/pending``, so it does not change the exit status. A point that gave no figures does, because the study is then incomplete. ``make crossings`` on the committed sizing therefore succeeds while the noise row misses at the hot crossings, and fails where any run fails.
 
 Distortion
 ----------
