@@ -1,12 +1,13 @@
 """Lookup in the gm/ID tables, by gm/ID or by VGS."""
 
+import bisect
 import functools
 import json
+import math
 import pathlib
 import zipfile
 
 import numpy as np
-from scipy.optimize import brentq
 
 from . import tables
 
@@ -23,6 +24,12 @@ NODE = 1e-6
 
 # gm/ID is first found on this VGS step at each node, then solved between two steps
 SOLVE_STEP = 0.005
+
+# Newton's method on VGS between the two steps takes its slope this far (V) beside each estimate
+# and ends once no node moves by more than the tolerance (V)
+SLOPE_STEP = 1e-7
+SOLVE_TOLERANCE = 1e-8
+SOLVE_LIMIT = 60
 
 
 class TableError(RuntimeError):
@@ -118,18 +125,23 @@ class Table:
         self._bounds(l, vsb, vds)
         found = []
         for axis, value in zip(AXES, (l, vsb, vds)):
-            nodes = self.axes[axis]
+            nodes = self._nodes[axis]
             if axis == "l":
-                nodes, value = np.log(nodes), float(np.log(value))
-            upper = min(max(int(np.searchsorted(nodes, value)), 1), nodes.size - 1)
+                value = math.log(value)
+            upper = min(max(bisect.bisect_left(nodes, value), 1), len(nodes) - 1)
             if abs(nodes[upper - 1] - value) <= NODE:
                 indices = [upper - 1]
             elif abs(nodes[upper] - value) <= NODE:
                 indices = [upper]
             else:
-                indices = list(range(max(upper - 2, 0), min(upper + 2, nodes.size)))
-            found.append((indices, nodes[indices], value))
+                indices = list(range(max(upper - 2, 0), min(upper + 2, len(nodes))))
+            found.append((indices, np.array([nodes[index] for index in indices]), value))
         return found
+
+    @functools.cached_property
+    def _nodes(self):
+        """The axes as lists, L in ln L."""
+        return {axis: [math.log(node) if axis == "l" else node for node in self.axes[axis].tolist()] for axis in AXES}
 
     @staticmethod
     def _reduce(values, stencil):
@@ -223,21 +235,136 @@ class Table:
             return None
         return max(ratio.min() for ratio in ranges), min(ratio[0] for ratio in ranges)
 
-    def _solve(self, node, gm_id):
-        """The lowest VGS above the peak at which gm/ID falls to the value.
+    @functools.cached_property
+    def _pieces(self):
+        """The PCHIP pieces along VGS of every quantity at every node, the quantities one after another.
+
+        Each quantity's breaks are moved up by its place times the width of the VGS axes, so that
+        one search finds the piece of every quantity at once.
+        """
+        curves = [tables.along(self.nodes[name], self.values[name]) for name in QUANTITIES]
+        breaks = [curve.x for curve in curves]
+        width = 1.0 + max(x[-1] for x in breaks) - min(x[0] for x in breaks)
+        coefficients = np.concatenate([np.moveaxis(curve.c, (0, 1), (-1, -2)).reshape(-1, curve.x.size - 1, 4)
+                                       for curve in curves], axis=1)
+        return {"breaks": np.concatenate(breaks), "width": width,
+                "shifted": np.concatenate([x + index * width for index, x in enumerate(breaks)]),
+                "first_break": np.cumsum([0] + [x.size for x in breaks[:-1]]),
+                "first_piece": np.cumsum([0] + [x.size - 1 for x in breaks[:-1]]),
+                "last": np.array([x.size - 2 for x in breaks]), "coefficients": coefficients}
+
+    @functools.lru_cache(maxsize=64)
+    def _positions(self, names):
+        pieces = self._pieces
+        which = np.array([QUANTITIES.index(name) for name in names])[:, None]
+        return (which * pieces["width"], pieces["first_break"][which], pieces["last"][which],
+                pieces["first_piece"][which])
+
+    def _along(self, names, nodes, vgs):
+        """The named quantities at nodes (flat indices) and VGS, both of one length, one row per name.
+
+        In the interpolation domain, as node_curve gives them.
+        """
+        pieces = self._pieces
+        shift, first_break, last, first_piece = self._positions(tuple(names))
+        found = np.searchsorted(pieces["shifted"], vgs + shift, side="right") - first_break - 1
+        local = np.minimum(np.maximum(found, 0), last)
+        offset = vgs - pieces["breaks"][first_break + local]
+        c = pieces["coefficients"][nodes, first_piece + local]
+        return ((c[..., 0] * offset + c[..., 1]) * offset + c[..., 2]) * offset + c[..., 3]
+
+    def _flat(self, nodes):
+        shape = tuple(self.axes[axis].size for axis in AXES)
+        return np.ravel_multi_index(tuple(np.array(nodes, dtype=int).reshape(-1, 3).T), shape)
+
+    def _crossings(self, nodes):
+        """The nodes' VGS steps and gm/ID from the peak up (node_range), stacked for _solve.
+
+        The running minimum of gm/ID marks the first crossing of any value. The nodes are stacked
+        with falling offsets of more than the span of gm/ID, so that one sorted array serves all.
+        """
+        ranges = [self.node_range(node) for node in nodes]
+        lengths = np.array([ratio.size for _, ratio in ranges])
+        ratio = np.concatenate([ratio for _, ratio in ranges])
+        span = float(ratio.max() - ratio.min()) + 1.0 if ratio.size else 1.0
+        offsets = span * np.arange(len(nodes), 0, -1)
+        return {"vgs": np.concatenate([grid for grid, _ in ranges]), "ratio": ratio, "offsets": offsets,
+                "keys": -np.minimum.accumulate(ratio + np.repeat(offsets, lengths)),
+                "starts": np.cumsum(lengths) - lengths, "flat": self._flat(nodes)}
+
+    @functools.lru_cache(maxsize=1024)
+    def _entries(self, stencils, count):
+        """For count gm/ID values at each of the stencils: the stacked node of every flat entry (rows),
+        its stencil (point) and gm/ID (column), the entries of the first gm/ID (first) and, for
+        each gm/ID and stencil, the entries of its nodes padded to four on every axis (gather)."""
+        sizes = [math.prod(len(indices) for indices in stencil) for stencil in stencils]
+        offsets = np.cumsum([0] + sizes[:-1])
+        bases = count * offsets
+        rows = np.concatenate([np.tile(np.arange(size) + offset, count) for size, offset in zip(sizes, offsets)])
+        point = np.repeat(np.arange(len(sizes)), count * np.array(sizes))
+        column = np.concatenate([np.repeat(np.arange(count), size) for size in sizes])
+        first = np.concatenate([np.arange(size) + base for size, base in zip(sizes, bases)])
+        shapes = [tuple(len(indices) for indices in stencil) for stencil in stencils]
+        gather = np.array([[base + index * size + padded(shape) for base, size, shape in zip(bases, sizes, shapes)]
+                           for index in range(count)])
+        return {"rows": rows, "point": point, "column": column, "first": first, "gather": gather}
+
+    @functools.lru_cache(maxsize=1024)
+    def _stencil_crossings(self, stencils):
+        nodes = [(i, j, k) for indices in stencils for i in indices[0] for j in indices[1] for k in indices[2]]
+        return self._crossings(nodes)
+
+    def _ratio(self, nodes, vgs):
+        transconductance, current = self._along(("gm", "id"), nodes, vgs)
+        return self._physical("gm", transconductance) / self._physical("id", current)
+
+    def _solve(self, crossings, rows, wanted, start=None):
+        """The lowest VGS above the peak at which gm/ID falls to each wanted value, at the stacked node of its row.
 
         On the weak-inversion plateau gm/ID may rise again by a fraction of a percent between
-        table points, so the first crossing is taken rather than a monotonic branch.
+        table points, so the first crossing is taken rather than a monotonic branch. A start (V)
+        inside the two steps around the crossing is taken as the first estimate. The slope of
+        gm/ID against VGS is returned too, where a step was taken.
         """
-        grid, ratio = self.node_range(node)
-        index = int(np.argmax(ratio <= gm_id))
-        if ratio[index] == gm_id or index == 0:
-            return float(grid[index])
-        current, transconductance = self.node_curve("id", node), self.node_curve("gm", node)
+        rows, wanted = np.asarray(rows), np.asarray(wanted, dtype=np.float64)
+        found = np.searchsorted(crossings["keys"], -(wanted + crossings["offsets"][rows]), side="left")
+        found = np.minimum(found, crossings["vgs"].size - 1)
+        exact = (found == crossings["starts"][rows]) | (crossings["ratio"][found] == wanted)
+        before = np.where(exact, found, found - 1)
+        low, high = crossings["vgs"][before], crossings["vgs"][found]
+        above, below = crossings["ratio"][before], crossings["ratio"][found]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            vgs = np.where(exact, high, low + (high - low) * (above - wanted) / (above - below))
+            if start is not None:
+                vgs = np.where(~exact & (start > low) & (start < high), start, vgs)
+        nodes = crossings["flat"][rows]
+        slope = np.full(vgs.shape, np.nan)
 
-        def error(value):
-            return self._physical("gm", transconductance(value)) / self._physical("id", current(value)) - gm_id
-        return brentq(error, grid[index - 1], grid[index], xtol=1e-9)
+        # Newton's method, held inside the two steps by bisection
+        active = np.flatnonzero(~exact)
+        for _ in range(SOLVE_LIMIT):
+            if not active.size:
+                break
+            estimate, target = vgs[active], wanted[active]
+            error = self._ratio(np.tile(nodes[active], 2), np.concatenate([estimate, estimate + SLOPE_STEP]))
+            error = error.reshape(2, -1) - target
+            bottom = np.where(error[0] > 0, estimate, low[active])
+            top = np.where(error[0] < 0, estimate, high[active])
+            slope[active] = (error[1] - error[0]) / SLOPE_STEP
+            with np.errstate(divide="ignore", invalid="ignore"):
+                following = estimate - error[0] / slope[active]
+            following = np.where((following >= bottom) & (following <= top), following, (bottom + top) / 2)
+            low[active], high[active], vgs[active] = bottom, top, following
+            active = active[np.abs(following - estimate) > SOLVE_TOLERANCE]
+        return vgs, slope
+
+    def point(self, l, vsb, vds):
+        """The nodes read around one point of L, VSB and VDS, for lookups there by gm/ID (Point)."""
+        return Point(self, l, vsb, vds)
+
+    @functools.cached_property
+    def _scales(self):
+        return np.array([self.floors.get(name, 0.0) for name in QUANTITIES])[:, None]
 
     def by_gm_id(self, gm_id, l, vds, vsb=0.0, id=None):
         """Every quantity at a given gm/ID, per um of width or, with id (A), for W = ID/(ID/W) in um.
@@ -246,20 +373,13 @@ class Table:
         are interpolated at that constant gm/ID, so that the body effect does not move the
         inversion level between the VSB nodes.
         """
-        low, high = self.gm_id_range(l, vsb, vds)
-        if not low <= gm_id <= high:
-            raise RangeError(f"{self._where()}: gm/ID = {gm_id:g} S/A is outside {low:.3g} to {high:.3g} S/A "
-                             f"at L = {l:g} um, VSB = {vsb:g} V, VDS = {vds:g} V")
-        stencil = self.stencil(l, vsb, vds)
-        names = QUANTITIES + ("vgs",)
-        values = np.empty(tuple(len(indices) for indices, _, _ in stencil) + (len(names),))
-        for position in np.ndindex(values.shape[:-1]):
-            node = tuple(stencil[axis][0][index] for axis, index in enumerate(position))
-            vgs = self._solve(node, gm_id)
-            values[position] = [float(self.node_curve(name, node)(vgs)) for name in QUANTITIES] + [vgs]
-        found = self._finish(dict(zip(names, (float(value) for value in self._reduce(values, stencil)))))
+        found = Points([self.point(l, vsb, vds)]).quantities([gm_id])[0]
         if id is None:
             return found
+        return self.scaled(found, id)
+
+    def scaled(self, found, id):
+        """Values per um of width scaled to W = ID/(ID/W), with w (um) added."""
         if not id > 0:
             raise RangeError(f"{self._where()}: ID = {id:g} A must be positive")
         width = id / found["id"]
@@ -267,6 +387,101 @@ class Table:
                   for name, value in found.items()}
         scaled["w"] = width
         return scaled
+
+
+class Point:
+    """The nodes that the interpolation reads around one point of L, VSB and VDS, for lookups there by gm/ID."""
+
+    def __init__(self, table, l, vsb, vds):
+        self.table, self.l, self.vsb, self.vds = table, l, vsb, vds
+        self.stencil = table.stencil(l, vsb, vds)
+        self.indices = tuple(tuple(found) for found, _, _ in self.stencil)
+        self.range = table._stencil_range(self.indices)
+        if self.range is None:
+            raise RangeError(f"{table._where()}: no conducting point at L = {l:g} um, "
+                             f"VSB = {vsb:g} V, VDS = {vds:g} V")
+        self.shape = tuple(len(found) for found in self.indices)
+        self.count = math.prod(self.shape)
+        self.padded = padded(self.shape)
+        self.across = [tables.across(nodes, value) for _, nodes, value in self.stencil]
+
+    def check(self, gm_id):
+        low, high = self.range
+        if not low <= gm_id <= high:
+            raise RangeError(f"{self.table._where()}: gm/ID = {gm_id:g} S/A is outside {low:.3g} to {high:.3g} S/A "
+                             f"at L = {self.l:g} um, VSB = {self.vsb:g} V, VDS = {self.vds:g} V")
+
+
+@functools.lru_cache(maxsize=None)
+def padded(shape):
+    """The nodes of a stencil in its order, each axis padded to four by its last node."""
+    return np.ravel_multi_index(np.ix_(*(np.minimum(np.arange(4), size - 1) for size in shape)), shape).ravel()
+
+
+class Points:
+    """Points of one table looked up together: VGS is solved at the nodes of all of them at once, for
+    the same number of gm/ID values at each, and the nodes' values are interpolated down to all the
+    points in one pass along each axis.
+
+    Node values are held flat, point after point, in each point gm/ID after gm/ID and in each gm/ID
+    the nodes in the order of the stencil (entries).
+    """
+
+    def __init__(self, points):
+        self.points = points
+        self.table = table = points[0].table
+        self.stencils = tuple(point.indices for point in points)
+        self.crossings = table._stencil_crossings(self.stencils)
+        self.counts = np.array([point.count for point in points])
+        self.offsets = np.cumsum(self.counts) - self.counts
+        self.layouts = {}
+        self.across = [tables.Across(np.array([point.across[axis][0] for point in points]),
+                                     np.array([point.across[axis][1] for point in points]), trailing=axis)
+                       for axis in range(3)]
+
+    def entries(self, count):
+        """Index arrays of the flat node values for count gm/ID values at every point (_entries)."""
+        if count not in self.layouts:
+            self.layouts[count] = self.table._entries(self.stencils, count)
+        return self.layouts[count]
+
+    def reduce(self, values, count):
+        """Flat node values (the last axis) interpolated down to every point, one column for each gm/ID."""
+        values = values[..., self.entries(count)["gather"]]
+        values = values.reshape(values.shape[:-1] + (4, 4, 4))
+        for across in self.across[::-1]:
+            values = across(values)
+        return np.swapaxes(values, -1, -2)
+
+    def solve(self, gm_ids, starts=None):
+        """VGS and the slope of gm/ID against VGS at every node, flat, for gm_ids (a row of the same
+        length for each point); starts, where given, are first estimates of VGS. gm/ID is not checked."""
+        gm_ids = np.asarray(gm_ids, dtype=np.float64)
+        entries = self.entries(gm_ids.shape[1])
+        return self.table._solve(self.crossings, entries["rows"], gm_ids[entries["point"], entries["column"]], starts)
+
+    def currents(self, vgs, count):
+        """ID/W (A/um) at every point for flat VGS solved at the nodes, one column for each gm/ID."""
+        found = self.table._along(("id",), self.crossings["flat"][self.entries(count)["rows"]], vgs)[0]
+        return self.table._physical("id", self.reduce(found, count))
+
+    def quantities(self, gm_ids, vgs=None):
+        """Every quantity per um of width at one gm/ID at each point, from flat VGS solved at the nodes if given."""
+        for point, gm_id in zip(self.points, gm_ids):
+            point.check(gm_id)
+        if vgs is None:
+            vgs, _ = self.solve(np.reshape(gm_ids, (-1, 1)))
+        found = self.table._along(QUANTITIES, self.crossings["flat"], vgs)
+        values = self.reduce(np.concatenate([found, vgs[None]]), 1)[..., 0]
+        scales = self.table._scales
+        physical = np.where(scales > 0, scales * np.sinh(values[:-1]), values[:-1])
+        found = []
+        for index in range(len(self.points)):
+            point = dict(zip(QUANTITIES, physical[:, index].tolist()))
+            point.update(vgs=float(values[-1, index]), flicker_exponent=self.table.exponent)
+            point["gm_id"] = point["gm"] / point["id"]
+            found.append(point)
+        return found
 
 
 @functools.lru_cache(maxsize=None)

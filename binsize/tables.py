@@ -1,5 +1,7 @@
 """Interpolation domain of the gm/ID tables."""
 
+import bisect
+
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
@@ -54,6 +56,107 @@ def inverse(values, scale):
 def along(axis, curves):
     """The interpolation along one axis of the tables (PCHIP), the last axis of curves."""
     return PchipInterpolator(axis, curves, axis=-1)
+
+
+def across(nodes, point):
+    """The steps between the nodes that a point reads on one axis (one to four) and the weights of the
+    terms of Across at the point, for Across."""
+    nodes = [float(node) for node in nodes]
+    steps, weights = [1.0] * 3, [0.0] * len(Across.TERMS)
+    if len(nodes) == 1:
+        weights[0] = 1.0
+        return steps, weights
+    if len(nodes) > 4:
+        raise ValueError(f"{len(nodes)} nodes, at most 4 are read on an axis")
+    found = [after - before for before, after in zip(nodes, nodes[1:])]
+    steps[:len(found)] = found
+    interval = min(max(bisect.bisect_right(nodes, point) - 1, 0), len(found) - 1)
+    width = found[interval]
+    t = (point - nodes[interval]) / width
+
+    # cubic Hermite basis on the interval
+    weights[interval] = 2 * t ** 3 - 3 * t ** 2 + 1
+    weights[interval + 1] = 3 * t ** 2 - 2 * t ** 3
+    for node, tangent in ((interval, t ** 3 - 2 * t ** 2 + t), (interval + 1, t ** 3 - t ** 2)):
+        if len(nodes) == 2:
+            term = "slope0"
+        elif node in (0, len(nodes) - 1):
+            term = f"edge{node}"
+        else:
+            term = f"inner{node}"
+        weights[Across.TERMS.index(term)] += width * tangent
+    return steps, weights
+
+
+class Across:
+    """along() through the few nodes that each of many points reads on one axis, at each point.
+
+    Every point reads one to four nodes (the stencil of the lookup), padded to four by repeating
+    its last node. The points are an axis of the values, followed by trailing axes and then the
+    four nodes. steps and weights hold across() of every point. The derivatives at the nodes follow
+    PchipInterpolator, so the two agree to rounding.
+    """
+
+    # the terms whose weighted sum is the value at a point
+    TERMS = ("node0", "node1", "node2", "inner1", "inner2", "edge0", "edge2", "slope0")
+
+    def __init__(self, steps, weights, trailing=0):
+        steps, weights = np.asarray(steps, dtype=np.float64), np.asarray(weights, dtype=np.float64)
+        used = np.any(weights != 0, axis=0)
+        self.single = not used[1:].any()
+        self.inner = bool(used[3:5].any())
+        self.edges = [term for term in ("edge0", "edge2") if used[self.TERMS.index(term)]]
+        self.linear = bool(used[7])
+        columns = [0, 1, 2] + [3, 4] * self.inner + [self.TERMS.index(term) for term in self.edges] + [7] * self.linear
+        shape = (len(steps),) + (1,) * trailing
+        self.weights = weights[:, columns].reshape(shape + (len(columns),))
+        self.steps = steps.reshape(shape + (3,))
+        self.inverse = 1.0 / self.steps
+        self.first = 2 * self.steps[..., 1:] + self.steps[..., :-1]
+        self.second = self.steps[..., 1:] + 2 * self.steps[..., :-1]
+        self.total = self.first + self.second
+
+        # one-sided derivative at an end node from its own slope and the next one
+        ends = [(0, 1) if term == "edge0" else (1, 0) for term in self.edges]
+        self.names = ["inverse", "weights"] + ["first", "second", "total"] * self.inner
+        if ends:
+            step, other = (self.steps[..., [end[index] for end in ends]] for index in (0, 1))
+            self.own, self.next = (2 * step + other) / (step + other), step / (step + other)
+            self.slope = slice(ends[0][0], ends[0][0] + 1) if len(ends) == 1 else slice(0, 2)
+            self.beyond = slice(ends[0][1], ends[0][1] + 1) if len(ends) == 1 else slice(1, None, -1)
+            self.names += ["own", "next"]
+        self.expanded = {}
+
+    def _expanded(self, shape):
+        """The constants spread over values of a shape, since numpy is slow to broadcast small arrays."""
+        if shape not in self.expanded:
+            self.expanded[shape] = {name: np.ascontiguousarray(np.broadcast_to(
+                getattr(self, name), shape[:-1] + getattr(self, name).shape[-1:])) for name in self.names}
+        return self.expanded[shape]
+
+    def __call__(self, values):
+        if self.single:
+            return values[..., 0]
+        constants = self._expanded(values.shape)
+        slopes = np.diff(values, axis=-1) * constants["inverse"]
+        terms = [values[..., :3]]
+        if self.inner:
+            before, after = slopes[..., :-1], slopes[..., 1:]
+            with np.errstate(divide="ignore", invalid="ignore"):
+                inner = constants["total"] / (constants["first"] / before + constants["second"] / after)
+
+            # the product of the slopes stands in for PCHIP's sign test, as table slopes are far from underflow
+            np.copyto(inner, 0.0, where=before * after <= 0)
+            terms.append(inner)
+        if self.edges:
+            slope, beyond = slopes[..., self.slope], slopes[..., self.beyond]
+            derivative = constants["own"] * slope - constants["next"] * beyond
+            np.copyto(derivative, 3 * slope, where=(slope * beyond < 0) & (np.abs(derivative) > 3 * np.abs(slope)))
+            np.copyto(derivative, 0.0, where=derivative * slope <= 0)
+            terms.append(derivative)
+        if self.linear:
+            terms.append(slopes[..., :1])
+        return np.einsum("...k,...k->...", np.concatenate(terms, axis=-1), constants["weights"])
 
 
 # flicker exponents the three-point fit may return; outside it the fallback is used

@@ -58,7 +58,7 @@ Lookup
 
 Besides the stored quantities, the lookup returns ``gm_id`` and the table's ``flicker_exponent``. ``thermal`` (the thermal drain current density) and ``flicker`` (the flicker density at 1 Hz) are stored quantities, fitted at characterisation to the ``.noise`` values of every decade from 1 Hz to 1 MHz as thermal + flicker/f^exponent + rise f^2. The exponent of a table is the median over its points of the exact solution from the values at 1 Hz, 1 kHz and 1 MHz (1.152 for the hv PMOS, whose model has EF = 1.152, and 1.0 for the hv NMOS). The 1 MHz value alone is not the thermal density. It carries the flicker tail where the flicker corner is high, and the noise that rises above fT in a long device in weak inversion. At tt a tenth of the conducting points have a 1 MHz value at least 1.71 (PMOS) or 3.08 (NMOS) times PSP's own thermal density, while the fitted density is within 5% of it at nine points in ten and within 18% at every point (``test_one_megahertz_value_is_not_the_thermal_density``).
 
-Along VGS the interpolation is PCHIP on the stored points, in a logarithmic domain for every quantity that spans decades. Across L (in ln L), VSB and VDS it is PCHIP on the two nodes at each side of the point. ``by_gm_id`` solves VGS at every node that it reads, at the lowest VGS above the peak of gm/ID where gm/ID falls to the value, and interpolates the nodes' quantities at that constant gm/ID. At a constant VGS the body effect moves the inversion level between the VSB nodes, which are 0.4 V apart, and the current off the nodes then misses by 5% to 14% in weak and moderate inversion (``test_fixed_vgs_across_vsb_misses``), so ``at`` takes VSB on a node only. The measured accuracy against ngspice is in ``reports/characterisation.md``.
+Along VGS the interpolation is PCHIP on the stored points, in a logarithmic domain for every quantity that spans decades. Across L (in ln L), VSB and VDS it is PCHIP on the two nodes at each side of the point. ``by_gm_id`` solves VGS at every node that it reads, at the lowest VGS above the peak of gm/ID where gm/ID falls to the value, and interpolates the nodes' quantities at that constant gm/ID. The nodes are solved together. The crossing is found on 5 mV steps of gm/ID from the peak up, and VGS is then taken to within 10 nV by Newton's method on the PCHIP curves, held between the two steps. ``lookup.Points`` solves several points and several gm/ID values in one pass, and interpolates across the nodes with PCHIP's derivatives written out for the stencil (``tables.Across``), which agrees with scipy's ``PchipInterpolator`` to rounding. At a constant VGS the body effect moves the inversion level between the VSB nodes, which are 0.4 V apart, and the current off the nodes then misses by 5% to 14% in weak and moderate inversion (``test_fixed_vgs_across_vsb_misses``), so ``at`` takes VSB on a node only. The measured accuracy against ngspice is in ``reports/characterisation.md``.
 
 A request outside the table raises ``RangeError`` with the axis and its range, and so does a point where ID/W is below 1e-11 A/um. A missing, garbled or damaged archive, or one of another device or corner than asked for, raises ``TableError``.
 
@@ -209,7 +209,7 @@ Stage model
 
 ``binsize.stages.alpf.evaluate(stage, corner)`` predicts the alpf stage of a checked sizing at one corner of the specification, from the gm/ID tables of the hv PMOS at that corner's process and temperature and from the kit's rppd and cap_cmim parameters at its resistor and capacitor corners. The corners are read from ``signoff/alpf.limits.toml``.
 
-Every branch current is the sizing's, because each mirror and cascode has its reference's length and current density. The operating point is iterated until no VSD or VSB moves by more than 10 uV: each device class is solved for the gm/ID at which its width carries its current, at its own VDS and VSB, and the node voltages follow from the VSGs down the chain (reference, cascode gates, follower sources, pair sources, tail, outputs). The rppd resistance is the r3_cmc body (the drawn width plus 6 nm in the subcircuit and 6 nm in the model, and the sheet resistance and temperature coefficients of the corner) plus 35 ohm um at each end. Its flicker noise is r3_cmc's, kfn (I/W)^afn W/L at the DC current, so Rs and RL carry flicker noise that grows with their current.
+Every branch current is the sizing's, because each mirror and cascode has its reference's length and current density. The operating point is iterated until no VSD or VSB moves by more than 10 uV: each device class is solved for the gm/ID at which its width carries its current, at its own VDS and VSB (to 1e-9 in ln ID, all classes in each lookup, each pass starting from the last pass's gm/ID and VGS at the nodes), and the node voltages follow from the VSGs down the chain (reference, cascode gates, follower sources, pair sources, tail, outputs). The rppd resistance is the r3_cmc body (the drawn width plus 6 nm in the subcircuit and 6 nm in the model, and the sheet resistance and temperature coefficients of the corner) plus 35 ohm um at each end. Its flicker noise is r3_cmc's, kfn (I/W)^afn W/L at the DC current, so Rs and RL carry flicker noise that grows with their current.
 
 The gain at 1 kHz is A_sf Gm RL' with the pole, where A_sf = gm1/(gm1 + gds1 + the output conductance of the cascoded source), Gm = gm5/(1 + gm5 Rs) and RL' is RL with the pair's output conductance. The input capacitance is Cgd1 + (1 - A_sf)(Cgs1 + Cgb1). The THD estimate is x^2/(12 D^3) with x = (gm/ID)5 A_sf 25 mV and D = 1 + gm5 Rs, uncalibrated.
 

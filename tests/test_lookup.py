@@ -88,9 +88,10 @@ def test_first_crossing_is_taken_on_a_wiggly_plateau(made_up, monkeypatch):
     grid = np.array([0.60, 0.65, 0.70, 0.75, 0.80])
     ratio = np.array([27.0, 26.0, 26.4, 25.0, 20.0])
     monkeypatch.setattr(made_up, "node_range", lambda node: (grid, ratio))
-    monkeypatch.setattr(made_up, "node_curve", lambda name, node: lambda vgs: vgs)
+    monkeypatch.setattr(made_up, "_along", lambda names, nodes, vgs: [vgs] * len(names))
     monkeypatch.setattr(made_up, "_physical", lambda name, value: np.interp(value, grid, ratio) if name == "gm" else 1.0)
-    assert made_up._solve((0, 0, 0), 26.2) == pytest.approx(0.65 - 0.2 * 0.05, abs=1e-12)
+    vgs, _ = made_up._solve(made_up._crossings([(0, 0, 0)]), [0], [26.2])
+    assert vgs == pytest.approx(0.65 - 0.2 * 0.05, abs=1e-12)
 
 
 # requests outside the table

@@ -1,13 +1,14 @@
 """Model of the alpf stage on the gm/ID tables: operating point, gain, input capacitance and noise."""
 
 import dataclasses
+import functools
 import math
 import pathlib
 import tomllib
 
-from scipy import optimize
+import numpy as np
 
-from .. import characterise, lookup, sizing
+from .. import characterise, lookup, sizing, tables
 
 DEVICE = "sg13_hv_pmos"
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -116,41 +117,170 @@ def band_integral(exponent, low=BAND[0], high=BAND[1]):
     return (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
 
 
-def operate(table, name, device, current, vds, vsb, guess=None):
-    """Operating point of a device class carrying current (A), values scaled to its width.
+# gm/ID of a device is solved to this error in ln(ID/W), and a slope is taken from a second gm/ID
+# this much higher (relative)
+OPERATE_TOLERANCE = 1e-9
+OPERATE_STEP = 1e-6
+OPERATE_LIMIT = 60
+SCAN = 9
+SCAN_AROUND = (-1.0, -0.25, 0.25, 1.0)
 
-    gm/ID is solved so that ID/W matches, first by the secant method from a guess (the previous
-    pass of the operating point), then by Brent's method over the gm/ID range of the nodes read at
-    the point.
+
+class Solve:
+    """gm/ID of one device class such that ID/W matches.
+
+    From a guess (the previous pass of the operating point) the steps stay inside the gm/ID range
+    of the nodes read at the point; a step outside it, or no guess, turns to a scan of that range
+    and then to steps held inside the bracket that the scan gives. The steps are Newton's on the
+    error in ln(ID/W), the slope taken from the previous pass, from a second gm/ID just above or
+    from the last two steps. A previous Solve on the same nodes also gives the solution at the
+    nodes (operate_many).
     """
-    width = device["w_um"] * device["units"]
-    wanted = current / width
 
-    def error(gm_id):
-        return math.log(table.by_gm_id(gm_id, device["l_um"], vds, vsb)["id"] / wanted)
+    def __init__(self, table, name, device, current, vds, vsb, guess, previous=None):
+        self.table, self.name, self.device, self.current, self.vds, self.vsb = table, name, device, current, vds, vsb
+        self.wanted = current / (device["w_um"] * device["units"])
+        self.point = table.point(device["l_um"], vsb, vds)
+        self.low, self.high = self.point.range
+        self.bottom, self.top = self.point.range
+        self.bracketed, self.last, self.steps = False, None, 0
+        self.known, self.slope = None, None
+        if previous is not None:
+            guess = self.continued(previous, guess)
+            if previous.point.indices == self.point.indices:
+                self.known, self.slope = previous.known, previous.slope
+        self.gm_id = guess if guess and self.low < guess * 0.99 and guess * 1.01 < self.high else None
 
-    low, high = table.gm_id_range(device["l_um"], vsb, vds)
-    if guess and low < guess * 0.99 and guess * 1.01 < high:
-        step = guess * 1e-3
-        points = [(guess, error(guess)), (guess + step, error(guess + step))]
-        for _ in range(6):
-            (first, at_first), (second, at_second) = points[-2:]
-            if abs(at_second) < 1e-9 or at_second == at_first:
-                break
-            following = second - at_second * (second - first) / (at_second - at_first)
-            if not low < following < high:
-                break
-            points.append((following, error(following)))
-        if abs(points[-1][1]) < 1e-9:
-            return table.by_gm_id(points[-1][0], device["l_um"], vds, vsb, id=current)
-    ends = error(low), error(high)
-    if ends[0] * ends[1] > 0:
-        weakest, strongest = (wanted * math.exp(value) for value in sorted(ends))
-        raise lookup.RangeError(f"{name}: ID/W = {wanted:.4g} A/um is outside {weakest:.4g} to {strongest:.4g} A/um, "
-                                f"the range of the {table.device} {table.corner} table at L = {device['l_um']:g} um, "
-                                f"VDS = {vds:.4g} V, VSB = {vsb:.4g} V")
-    gm_id = optimize.brentq(error, low, high, rtol=1e-9)
-    return table.by_gm_id(gm_id, device["l_um"], vds, vsb, id=current)
+    @functools.cached_property
+    def scanned(self):
+        """gm/ID of the scan, at even steps of ln(ID/W) at the first node read and close around the
+        wanted ID/W there, so that weak inversion, where ID/W spans decades on little gm/ID, is not
+        passed in one step."""
+        node = tuple(indices[0] for indices in self.point.indices)
+        vgs, ratio = self.table.node_range(node)
+        current = np.log(self.table._physical("id", self.table.node_curve("id", node)(vgs)))
+        wanted = math.log(self.wanted) + np.array(SCAN_AROUND)
+        steps = np.concatenate([np.linspace(current[0], current[-1], SCAN), wanted])
+        found = np.minimum.accumulate(ratio)[np.minimum(np.searchsorted(current, steps), ratio.size - 1)]
+        found = np.unique(np.concatenate([[self.low, self.high], np.clip(found, self.low, self.high)]))
+        return found if found.size >= 3 else np.geomspace(self.low, self.high, SCAN)
+
+    def continued(self, previous, guess):
+        """The previous solution, moved along its slope to this ID/W."""
+        if self.wanted == previous.wanted:
+            return previous.gm_id
+        if previous.slope:
+            return previous.gm_id + math.log(self.wanted / previous.wanted) / previous.slope
+        return guess
+
+    def trial(self):
+        if self.gm_id is None:
+            return self.scanned
+        if self.slope is None:
+            return np.array([self.gm_id, self.gm_id * (1 + OPERATE_STEP)])
+        return np.array([self.gm_id])
+
+    def scan(self, errors):
+        if errors[0] * errors[-1] > 0:
+            weakest, strongest = (self.wanted * math.exp(value) for value in sorted(errors[[0, -1]]))
+            raise lookup.RangeError(
+                f"{self.name}: ID/W = {self.wanted:.4g} A/um is outside {weakest:.4g} to {strongest:.4g} A/um, "
+                f"the range of the {self.table.device} {self.table.corner} table at L = {self.device['l_um']:g} um, "
+                f"VDS = {self.vds:.4g} V, VSB = {self.vsb:.4g} V")
+        scan = self.trial()
+        index = min(max(int(np.argmax(errors <= 0)), 1), scan.size - 1)
+        self.bottom, self.top, self.bracketed = scan[index - 1], scan[index], True
+        self.slope = (errors[index] - errors[index - 1]) / (self.top - self.bottom)
+
+        # the scan read backwards, gm/ID against the error, where the error falls all along it
+        start = self.bottom - errors[index - 1] / self.slope
+        if np.all(np.diff(errors) < 0):
+            start = float(tables.along(errors[::-1], scan[::-1])(0.0))
+        self.gm_id = start if self.bottom < start < self.top else (self.bottom + self.top) / 2
+
+    def update(self, errors):
+        """The next gm/ID from the errors in ln(ID/W) at trial(); True once ID/W matches at gm/ID or
+        the bracket is closed."""
+        if self.gm_id is None:
+            self.scan(errors)
+            return False
+        error = errors[0]
+        if self.bracketed:
+            self.bottom, self.top = (self.gm_id, self.top) if error > 0 else (self.bottom, self.gm_id)
+        closed = self.bracketed and self.top - self.bottom <= OPERATE_TOLERANCE * self.gm_id
+        if abs(error) < OPERATE_TOLERANCE or closed:
+            return True
+        if errors.size == 2:
+            self.slope = (errors[1] - error) / (self.gm_id * OPERATE_STEP)
+        elif self.last is not None and self.last[0] != self.gm_id and self.last[1] != error:
+            self.slope = (error - self.last[1]) / (self.gm_id - self.last[0])
+        self.last = self.gm_id, error
+        following = self.gm_id - error / self.slope if self.slope else math.nan
+        if not self.bottom < following < self.top:
+            if not self.bracketed:
+                self.gm_id, self.slope, self.last = None, None, None
+                return False
+            following = (self.bottom + self.top) / 2
+        self.gm_id = following
+        self.steps += 1
+        if self.steps > OPERATE_LIMIT:
+            raise ModelError(f"{self.name}: gm/ID did not settle in {OPERATE_LIMIT} steps")
+        return False
+
+
+def operate(table, name, device, current, vds, vsb, guess=None):
+    """Operating point of a device class carrying current (A), values scaled to its width (Solve)."""
+    return operate_many(table, [(name, device, current, vds, vsb, guess)])[0][0]
+
+
+def operate_many(table, devices, previous=None):
+    """operate() for a list of (name, device, current, vds, vsb, guess), solved together in each lookup.
+
+    previous holds the Solve of each device from the last pass, if any; the Solves of this one are
+    returned too. The solution at the nodes (gm/ID, VGS and the slope of gm/ID against VGS) starts
+    the next solve there, moved along the slope.
+    """
+    previous = previous or [None] * len(devices)
+    solves = [Solve(table, *device, previous=before) for device, before in zip(devices, previous)]
+    points = lookup.Points([solve.point for solve in solves])
+    known_gm_id = np.array([solve.known[0] if solve.known else np.nan for solve in solves])
+    known_vgs, known_slope = (np.concatenate([solve.known[index] if solve.known else np.full(count, np.nan)
+                                              for solve, count in zip(solves, points.counts)]) for index in (1, 2))
+    vgs = np.full(known_vgs.shape, np.nan)
+    pending = list(range(len(solves)))
+
+    # where every guess is the last solution on the same nodes, the first errors need no solve
+    if all(solve.known and solve.gm_id == solve.known[0] and solve.slope for solve in solves):
+        errors = np.log(points.currents(known_vgs, 1)[:, 0] / np.array([solve.wanted for solve in solves]))
+        for index in list(pending):
+            if solves[index].update(errors[index:index + 1]):
+                part = slice(points.offsets[index], points.offsets[index] + points.counts[index])
+                vgs[part] = known_vgs[part]
+                pending.remove(index)
+    while pending:
+        # every device takes as many gm/ID values as the longest trial, to keep one layout for each length
+        trials = [solve.trial() for solve in solves]
+        gm_ids = np.empty((len(solves), max(trial.size for trial in trials)))
+        for row, trial in zip(gm_ids, trials):
+            row[:] = trial[-1]
+            row[:trial.size] = trial
+        entries = points.entries(gm_ids.shape[1])
+        rows, wanted = entries["rows"], gm_ids[entries["point"], entries["column"]]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            starts = known_vgs[rows] + (wanted - known_gm_id[entries["point"]]) / known_slope[rows]
+        found, slope = points.solve(gm_ids, starts)
+        errors = np.log(points.currents(found, gm_ids.shape[1]) / np.array([solve.wanted for solve in solves])[:, None])
+        known_gm_id, known_vgs, known_slope = gm_ids[:, 0], found[entries["first"]], slope[entries["first"]]
+        for index in list(pending):
+            if solves[index].update(errors[index, :trials[index].size]):
+                part = slice(points.offsets[index], points.offsets[index] + points.counts[index])
+                vgs[part] = known_vgs[part]
+                pending.remove(index)
+    for solve, offset, count in zip(solves, points.offsets, points.counts):
+        part = slice(offset, offset + count)
+        solve.known = solve.gm_id, known_vgs[part], known_slope[part]
+    found = points.quantities([solve.gm_id for solve in solves], vgs)
+    return [table.scaled(values, solve.current) for values, solve in zip(found, solves)], solves
 
 
 @dataclasses.dataclass
@@ -215,16 +345,17 @@ def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
     classes = {"MR": ("reference", ibias), "MRC": ("reference_cascode", ibias), "M3": ("follower_source", follower),
                "M3C": ("follower_cascode", follower), "M7": ("tail_source", tail), "M8": ("tail_cascode", tail),
                "M1": ("follower", follower), "M5": ("pair", half)}
-    previous, found = None, {}
+    previous, found, solves = None, {}, None
     for _ in range(iterations):
         if fast:
             rows = [(devices[kind]["l_um"], vsb.get(name, 0.0), vsd[name],
                      devices[kind]["w_um"] * devices[kind]["units"], current) for name, (kind, current) in classes.items()]
             found = dict(zip(classes, grid.many(rows)))
         else:
-            found = {name: operate(table, name, devices[kind], current, vsd[name], vsb.get(name, 0.0),
-                                   found.get(name, {}).get("gm_id"))
-                     for name, (kind, current) in classes.items()}
+            rows = [(name, devices[kind], current, vsd[name], vsb.get(name, 0.0), found.get(name, {}).get("gm_id"))
+                    for name, (kind, current) in classes.items()]
+            values, solves = operate_many(table, rows, solves)
+            found = dict(zip(classes, values))
         gate = vdd - drop - found["MR"]["vgs"]
         cascode_gate = gate - ibias * bias_r
         nodes = {"pg": gate, "ibias": cascode_gate, "fp": vin + found["M1"]["vgs"]}
@@ -331,8 +462,8 @@ def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
             grid.within(devices["pair"]["l_um"], 0.0, vsd["M5"], values["gm_id"])
         around = [values["gm"] for values in shifted]
     else:
-        around = [operate(table, "M5", devices["pair"], current, vsd["M5"], 0.0, m5["gm_id"])["gm"]
-                  for current in currents]
+        rows = [("M5", devices["pair"], current, vsd["M5"], 0.0, m5["gm_id"]) for current in currents]
+        around = [values["gm"] for values in operate_many(table, rows, [solves[list(classes).index("M5")]] * 4)[0]]
     thd_series = pair_third_harmonic(half, [around[0], around[1], m5["gm"], around[2], around[3]], rs,
                                      SIGNAL_PEAK * follower_gain / 2)
 
