@@ -233,12 +233,13 @@ def operate(table, name, device, current, vds, vsb, guess=None):
     return operate_many(table, [(name, device, current, vds, vsb, guess)])[0][0]
 
 
-def operate_many(table, devices, previous=None):
+def operate_many(table, devices, previous=None, every=True):
     """operate() for a list of (name, device, current, vds, vsb, guess), solved together in each lookup.
 
     previous holds the Solve of each device from the last pass, if any; the Solves of this one are
     returned too. The solution at the nodes (gm/ID, VGS and the slope of gm/ID against VGS) starts
-    the next solve there, moved along the slope.
+    the next solve there, moved along the slope. Without every, only VGS and gm/ID are returned
+    (quantities() gives the rest).
     """
     previous = previous or [None] * len(devices)
     solves = [Solve(table, *device, previous=before) for device, before in zip(devices, previous)]
@@ -278,9 +279,18 @@ def operate_many(table, devices, previous=None):
                 pending.remove(index)
     for solve, offset, count in zip(solves, points.offsets, points.counts):
         part = slice(offset, offset + count)
-        solve.known = solve.gm_id, known_vgs[part], known_slope[part]
-    found = points.quantities([solve.gm_id for solve in solves], vgs)
-    return [table.scaled(values, solve.current) for values, solve in zip(found, solves)], solves
+        solve.known = solve.gm_id, vgs[part], known_slope[part]
+    if every:
+        return quantities(table, solves, points), solves
+    reduced = points.reduce(vgs, 1)[:, 0]
+    return [{"vgs": float(value), "gm_id": solve.gm_id} for value, solve in zip(reduced, solves)], solves
+
+
+def quantities(table, solves, points=None):
+    """Every quantity of each solved device class, scaled to its width."""
+    points = points or lookup.Points([solve.point for solve in solves])
+    found = points.quantities([solve.gm_id for solve in solves], np.concatenate([solve.known[1] for solve in solves]))
+    return [table.scaled(values, solve.current) for values, solve in zip(found, solves)]
 
 
 @dataclasses.dataclass
@@ -354,7 +364,7 @@ def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
         else:
             rows = [(name, devices[kind], current, vsd[name], vsb.get(name, 0.0), found.get(name, {}).get("gm_id"))
                     for name, (kind, current) in classes.items()]
-            values, solves = operate_many(table, rows, solves)
+            values, solves = operate_many(table, rows, solves, every=False)
             found = dict(zip(classes, values))
         gate = vdd - drop - found["MR"]["vgs"]
         cascode_gate = gate - ibias * bias_r
@@ -383,6 +393,8 @@ def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
         previous = state
     else:
         raise ModelError(f"the operating point at {corner.name} did not settle in {iterations} iterations")
+    if not fast:
+        found = dict(zip(classes, quantities(table, solves)))
     if fast:
         for name, (kind, _) in classes.items():
             grid.within(devices[kind]["l_um"], vsb.get(name, 0.0), vsd[name], found[name]["gm_id"])
