@@ -292,7 +292,7 @@ class Table:
                 "keys": -np.minimum.accumulate(ratio + np.repeat(offsets, lengths)),
                 "starts": np.cumsum(lengths) - lengths, "flat": self._flat(nodes)}
 
-    @functools.lru_cache(maxsize=1024)
+    @functools.lru_cache(maxsize=64)
     def _entries(self, stencils, count):
         """For count gm/ID values at each of the stencils: the stacked node of every flat entry (rows),
         its stencil (point) and gm/ID (column), the entries of the first gm/ID (first) and, for
@@ -309,7 +309,8 @@ class Table:
                            for index in range(count)])
         return {"rows": rows, "point": point, "column": column, "first": first, "gather": gather}
 
-    @functools.lru_cache(maxsize=1024)
+    # an entry of the stage's eight device classes holds about 4.5 MB
+    @functools.lru_cache(maxsize=16)
     def _stencil_crossings(self, stencils):
         nodes = [(i, j, k) for indices in stencils for i in indices[0] for j in indices[1] for k in indices[2]]
         return self._crossings(nodes)
