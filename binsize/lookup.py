@@ -315,17 +315,14 @@ class Table:
         nodes = [(i, j, k) for indices in stencils for i in indices[0] for j in indices[1] for k in indices[2]]
         return self._crossings(nodes)
 
-    def _ratio(self, nodes, vgs):
-        transconductance, current = self._along(("gm", "id"), nodes, vgs)
-        return self._physical("gm", transconductance) / self._physical("id", current)
-
     def _solve(self, crossings, rows, wanted, start=None):
         """The lowest VGS above the peak at which gm/ID falls to each wanted value, at the stacked node of its row.
 
         On the weak-inversion plateau gm/ID may rise again by a fraction of a percent between
         table points, so the first crossing is taken rather than a monotonic branch. A start (V)
         inside the two steps around the crossing is taken as the first estimate. The slope of
-        gm/ID against VGS is returned too, where a step was taken.
+        gm/ID against VGS, where a step was taken, and ID in the interpolation domain are returned
+        too; ID follows the last step along its own slope.
         """
         rows, wanted = np.asarray(rows), np.asarray(wanted, dtype=np.float64)
         found = np.searchsorted(crossings["keys"], -(wanted + crossings["offsets"][rows]), side="left")
@@ -339,7 +336,7 @@ class Table:
             if start is not None:
                 vgs = np.where(~exact & (start > low) & (start < high), start, vgs)
         nodes = crossings["flat"][rows]
-        slope = np.full(vgs.shape, np.nan)
+        slope, current = np.full(vgs.shape, np.nan), np.full(vgs.shape, np.nan)
 
         # Newton's method, held inside the two steps by bisection
         active = np.flatnonzero(~exact)
@@ -347,8 +344,10 @@ class Table:
             if not active.size:
                 break
             estimate, target = vgs[active], wanted[active]
-            error = self._ratio(np.tile(nodes[active], 2), np.concatenate([estimate, estimate + SLOPE_STEP]))
-            error = error.reshape(2, -1) - target
+            transconductance, level = self._along(("gm", "id"), np.tile(nodes[active], 2),
+                                                  np.concatenate([estimate, estimate + SLOPE_STEP]))
+            error = self._physical("gm", transconductance) / self._physical("id", level)
+            error, level = error.reshape(2, -1) - target, level.reshape(2, -1)
             bottom = np.where(error[0] > 0, estimate, low[active])
             top = np.where(error[0] < 0, estimate, high[active])
             slope[active] = (error[1] - error[0]) / SLOPE_STEP
@@ -356,8 +355,11 @@ class Table:
                 following = estimate - error[0] / slope[active]
             following = np.where((following >= bottom) & (following <= top), following, (bottom + top) / 2)
             low[active], high[active], vgs[active] = bottom, top, following
+            current[active] = level[0] + (following - estimate) * (level[1] - level[0]) / SLOPE_STEP
             active = active[np.abs(following - estimate) > SOLVE_TOLERANCE]
-        return vgs, slope
+        if exact.any():
+            current[exact] = self._along(("id",), nodes[exact], vgs[exact])[0]
+        return vgs, slope, current
 
     def point(self, l, vsb, vds):
         """The nodes read around one point of L, VSB and VDS, for lookups there by gm/ID (Point)."""
@@ -455,23 +457,24 @@ class Points:
         return np.swapaxes(values, -1, -2)
 
     def solve(self, gm_ids, starts=None):
-        """VGS and the slope of gm/ID against VGS at every node, flat, for gm_ids (a row of the same
-        length for each point); starts, where given, are first estimates of VGS. gm/ID is not checked."""
+        """VGS, the slope of gm/ID against VGS and ID in the interpolation domain at every node, flat,
+        for gm_ids (a row of the same length for each point) (_solve of Table); starts, where given,
+        are first estimates of VGS. gm/ID is not checked."""
         gm_ids = np.asarray(gm_ids, dtype=np.float64)
         entries = self.entries(gm_ids.shape[1])
         return self.table._solve(self.crossings, entries["rows"], gm_ids[entries["point"], entries["column"]], starts)
 
-    def currents(self, vgs, count):
-        """ID/W (A/um) at every point for flat VGS solved at the nodes, one column for each gm/ID."""
-        found = self.table._along(("id",), self.crossings["flat"][self.entries(count)["rows"]], vgs)[0]
-        return self.table._physical("id", self.reduce(found, count))
+    def currents(self, values, count):
+        """ID/W (A/um) at every point from flat ID at the nodes in the interpolation domain (solve),
+        one column for each gm/ID."""
+        return self.table._physical("id", self.reduce(values, count))
 
     def quantities(self, gm_ids, vgs=None):
         """Every quantity per um of width at one gm/ID at each point, from flat VGS solved at the nodes if given."""
         for point, gm_id in zip(self.points, gm_ids):
             point.check(gm_id)
         if vgs is None:
-            vgs, _ = self.solve(np.reshape(gm_ids, (-1, 1)))
+            vgs = self.solve(np.reshape(gm_ids, (-1, 1)))[0]
         found = self.table._along(QUANTITIES, self.crossings["flat"], vgs)
         values = self.reduce(np.concatenate([found, vgs[None]]), 1)[..., 0]
         scales = self.table._scales

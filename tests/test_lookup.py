@@ -90,7 +90,7 @@ def test_first_crossing_is_taken_on_a_wiggly_plateau(made_up, monkeypatch):
     monkeypatch.setattr(made_up, "node_range", lambda node: (grid, ratio))
     monkeypatch.setattr(made_up, "_along", lambda names, nodes, vgs: [vgs] * len(names))
     monkeypatch.setattr(made_up, "_physical", lambda name, value: np.interp(value, grid, ratio) if name == "gm" else 1.0)
-    vgs, _ = made_up._solve(made_up._crossings([(0, 0, 0)]), [0], [26.2])
+    vgs = made_up._solve(made_up._crossings([(0, 0, 0)]), [0], [26.2])[0]
     assert vgs == pytest.approx(0.65 - 0.2 * 0.05, abs=1e-12)
 
 

@@ -153,10 +153,10 @@ class Solve:
 
     @functools.cached_property
     def scanned(self):
-        """gm/ID of the scan, at even steps of ln(ID/W) at the first node read and close around the
-        wanted ID/W there, so that weak inversion, where ID/W spans decades on little gm/ID, is not
-        passed in one step."""
-        node = tuple(indices[0] for indices in self.point.indices)
+        """gm/ID of the scan, at even steps of ln(ID/W) at the node read nearest the point and close
+        around the wanted ID/W there, so that weak inversion, where ID/W spans decades on little
+        gm/ID, is not passed in one step."""
+        node = tuple(indices[int(np.argmin(np.abs(nodes - value)))] for indices, nodes, value in self.point.stencil)
         vgs, ratio = self.table.node_range(node)
         current = np.log(self.table._physical("id", self.table.node_curve("id", node)(vgs)))
         wanted = math.log(self.wanted) + np.array(SCAN_AROUND)
@@ -245,14 +245,15 @@ def operate_many(table, devices, previous=None, every=True):
     solves = [Solve(table, *device, previous=before) for device, before in zip(devices, previous)]
     points = lookup.Points([solve.point for solve in solves])
     known_gm_id = np.array([solve.known[0] if solve.known else np.nan for solve in solves])
-    known_vgs, known_slope = (np.concatenate([solve.known[index] if solve.known else np.full(count, np.nan)
-                                              for solve, count in zip(solves, points.counts)]) for index in (1, 2))
+    known_vgs, known_slope, known_current = (
+        np.concatenate([solve.known[index] if solve.known else np.full(count, np.nan)
+                        for solve, count in zip(solves, points.counts)]) for index in (1, 2, 3))
     vgs = np.full(known_vgs.shape, np.nan)
     pending = list(range(len(solves)))
 
     # where every guess is the last solution on the same nodes, the first errors need no solve
     if all(solve.known and solve.gm_id == solve.known[0] and solve.slope for solve in solves):
-        errors = np.log(points.currents(known_vgs, 1)[:, 0] / np.array([solve.wanted for solve in solves]))
+        errors = np.log(points.currents(known_current, 1)[:, 0] / np.array([solve.wanted for solve in solves]))
         for index in list(pending):
             if solves[index].update(errors[index:index + 1]):
                 part = slice(points.offsets[index], points.offsets[index] + points.counts[index])
@@ -266,12 +267,14 @@ def operate_many(table, devices, previous=None, every=True):
             row[:] = trial[-1]
             row[:trial.size] = trial
         entries = points.entries(gm_ids.shape[1])
-        rows, wanted = entries["rows"], gm_ids[entries["point"], entries["column"]]
+        rows, targets = entries["rows"], gm_ids[entries["point"], entries["column"]]
         with np.errstate(divide="ignore", invalid="ignore"):
-            starts = known_vgs[rows] + (wanted - known_gm_id[entries["point"]]) / known_slope[rows]
-        found, slope = points.solve(gm_ids, starts)
-        errors = np.log(points.currents(found, gm_ids.shape[1]) / np.array([solve.wanted for solve in solves])[:, None])
-        known_gm_id, known_vgs, known_slope = gm_ids[:, 0], found[entries["first"]], slope[entries["first"]]
+            starts = known_vgs[rows] + (targets - known_gm_id[entries["point"]]) / known_slope[rows]
+        found, slope, current = points.solve(gm_ids, starts)
+        wanted = np.array([solve.wanted for solve in solves])[:, None]
+        errors = np.log(points.currents(current, gm_ids.shape[1]) / wanted)
+        first = entries["first"]
+        known_gm_id, known_vgs, known_slope, known_current = gm_ids[:, 0], found[first], slope[first], current[first]
         for index in list(pending):
             if solves[index].update(errors[index, :trials[index].size]):
                 part = slice(points.offsets[index], points.offsets[index] + points.counts[index])
@@ -279,7 +282,7 @@ def operate_many(table, devices, previous=None, every=True):
                 pending.remove(index)
     for solve, offset, count in zip(solves, points.offsets, points.counts):
         part = slice(offset, offset + count)
-        solve.known = solve.gm_id, vgs[part], known_slope[part]
+        solve.known = solve.gm_id, vgs[part], known_slope[part], known_current[part]
     if every:
         return quantities(table, solves, points), solves
     reduced = points.reduce(vgs, 1)[:, 0]
