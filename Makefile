@@ -6,7 +6,7 @@ PRIMITIVES := prim_hvpmos prim_hvnmos prim_rppd prim_cmim
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SIZING := blocks/alpf/sizing.toml
 
-.PHONY: all layout schematic test pytest signoff tables figures size verify crossings lock clean
+.PHONY: all layout schematic test pytest signoff tables figures size verify crossings benchmark lock clean
 
 all: layout schematic
 
@@ -51,6 +51,10 @@ verify: | $(INSTALLED)
 
 crossings: | $(INSTALLED)
 	$(PYTHON) -m binsize.cli crossings alpf -j $(JOBS)
+
+# the model's speed against ngspice on one core (reports/performance.md); not part of all or test
+benchmark: | $(INSTALLED)
+	$(PYTHON) -m binsize.cli benchmark alpf
 
 figures: | $(INSTALLED)
 	$(PYTHON) -m binsize.figures --tables data/gmid --out doc/figures

@@ -10,6 +10,7 @@ COMMANDS = {
     "verify": ("the stage model against ngspice on sizing files", "binsize.verify"),
     "size": ("sizing of a stage by scipy on its model", "binsize.size"),
     "crossings": ("the stage's benches at every crossing of the specification's ranges", "binsize.crossings"),
+    "benchmark": ("speed of the stage model against ngspice, on one core", "binsize.benchmark"),
 }
 
 

@@ -82,6 +82,8 @@ Commands
      - the sizing of the stage by scipy on its model
    * - ``binsize crossings alpf [SIZING]``
      - the op, ac and noise benches at every crossing of the specification's ranges
+   * - ``binsize benchmark alpf [SIZING]``
+     - the time of the stage model at every corner, by the sampled grid and by the accurate lookup, against ngspice
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +106,11 @@ Commands
    * - ``crossings``
      - every point gave its figures, whatever rows they miss
      - a point gave no figures (a failed run or a false operating point); the report is still written, and the points are named
+   * - ``benchmark``
+     - every timing was taken and the report is written
+     - a bench failed or the sizing could not be evaluated; no report is written
+
+The accurate lookup is fast enough for every check of a sizing. ``make benchmark`` (``binsize benchmark alpf``) pins itself and the ngspice runs it starts to one core, times the stage model at the six corners by the sampled grid and by the accurate lookup (the median of five calls after one that fills the caches), and runs the op, ac and noise benches at the six corners on the schematic of the same sizing. It writes ``reports/performance.md`` with the times, the ratios, the command and the commit. The machines are shared, so the ratios of one run are the figures to compare, and no test asserts a time. A failed bench stops the command before any ratio is written.
 
 Sizing file
 -----------

@@ -207,3 +207,21 @@ Cases found with the model
      - None yet, because the noise row is open anyway. The 30 crossings at 85 C that miss the row are listed in ``signoff/pending``, and a sizer that works to the row must take the hot wcs crossings into its objective.
      - ``binsize crossings alpf`` at commit 8920fbd (``reports/alpf/crossings.md``).
 
+
+Cases of the review of the sized stage
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Accurate lookup slower than the simulator. The stage at six corners took 69 s with the accurate lookup and 63 ms with the sampled grid, against 4.1 s for ngspice's op, ac and noise benches on the same sizing. One corner spent 23.7 s in 551 calls of ``by_gm_id``, which solved VGS by a scalar root search at each of 19,860 nodes.
+     - performance
+     - ``by_gm_id`` solves VGS at every node it reads at once, and the stage model solves its eight device classes together and reuses each node's solution between passes. The values stay within 1e-4 relative of the old lookup. The sampled grid stays for the sizer, because the accurate lookup remains about seven times slower than it.
+     - ``make benchmark`` (``reports/performance.md``: 0.76 s for the accurate lookup against 5.0 s for ngspice at six corners), ``tests/test_reference.py`` against values written by the old lookup.
