@@ -4,18 +4,19 @@ import argparse
 import dataclasses
 import math
 import pathlib
+import os
 import shlex
 import time
 import tomllib
 
 import numpy as np
-from scipy import optimize
 
-from . import files, lookup, ngspice, sizing, thd, verify, xschem
+from . import cli, files, lookup, ngspice, search, sizing, thd, verify, xschem
 from .stages import alpf
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CALIBRATION = ROOT / "blocks" / "alpf" / "thd_calibration.toml"
+SIZING = ROOT / "blocks" / "alpf" / "sizing.toml"
 
 # guard bands of the sizer, inside the specification's rows
 IDD_MAX_UA = 19.8
@@ -26,7 +27,8 @@ GAIN_DB = (8.7, 11.3)
 GAIN_CENTRE_DB = 10.0
 GAIN_CENTRE_TOLERANCE_DB = 0.2
 THD_MAX_DB = -61.0
-POLE_HZ = (60e3, 200e3)
+# the differential pole, the lower bound with the benches' 1 pF loads and the upper bound with none
+POLE_HZ = (60e3, 350e3)
 HEADROOM_V = 0.1
 # the tail mirror device's own goal in the sign-off configuration (design review, case 12)
 TAIL_SOURCE_DROP_V = 0.4
@@ -61,7 +63,6 @@ VARIABLES = (
     ("vin_dc_v", 0.2, 0.8, False),
     ("mirror_drop_v", 0.0, 0.45, False),
 )
-PENALTY = 100.0
 
 # THD estimates of the model: the architecture's x^2/(12 D^3), and the series of the pair device's own
 # I(VSG), which equals it in weak inversion and follows the device into moderate inversion
@@ -76,12 +77,14 @@ class SizingFailed(RuntimeError):
     pass
 
 
-def fingers_of(width):
+def fingers_of(width, even=False):
+    if even:
+        return 2 * max(1, math.ceil(width / (2 * MAX_FINGER_UM) - 1e-9))
     return max(1, math.ceil(width / MAX_FINGER_UM - 1e-9))
 
 
-def device(width, length, units, rounded):
-    fingers = fingers_of(width)
+def device(width, length, units, rounded, even=False):
+    fingers = fingers_of(width, even)
     finger = width / fingers
     if rounded:
         finger = max(sizing.on_grid(finger), sizing.MIN_FINGER_UM)
@@ -116,7 +119,7 @@ def stage_of(values, rounded=False):
             "follower_cascode": dict(cascode, units=follower_units),
             "tail_source": dict(mirror, units=tail_units), "tail_cascode": dict(cascode, units=tail_units),
             "follower": device(follower_ua * 1e-6 / 10 ** x["follower_density"], x["follower_l_um"], 1, rounded),
-            "pair": device(tail_ua / 2 * 1e-6 / 10 ** x["pair_density"], x["pair_l_um"], 1, rounded),
+            "pair": device(tail_ua / 2 * 1e-6 / 10 ** x["pair_density"], x["pair_l_um"], 1, rounded, even=True),
         },
         "rppd": {
             "degeneration": {"w_um": RPPD_WIDTH_UM, "l_um": rppd_length(x["rs_kohm"] * 1e3, RPPD_WIDTH_UM, rounded)},
@@ -145,6 +148,7 @@ class Figures:
     area_um2: float = 0.0
     tail_drop: dict = dataclasses.field(default_factory=dict)
     pole_hz: dict = dataclasses.field(default_factory=dict)
+    pole_unloaded_hz: dict = dataclasses.field(default_factory=dict)
 
     @property
     def worst_noise(self):
@@ -174,6 +178,7 @@ def figures_of(stage, corners, fast=True, estimate="series"):
                    cin_pf={name: p.cin_f * 1e12 for name, p in predictions.items()},
                    headroom=headroom, idd_ua=predictions["tt"].idd_a * 1e6, predictions=predictions,
                    area_um2=area_um2(stage), pole_hz={name: p.pole_hz for name, p in predictions.items()},
+                   pole_unloaded_hz={name: p.pole_unloaded_hz for name, p in predictions.items()},
                    tail_drop={name: p.devices["M7"]["vsd"] for name, p in predictions.items()})
 
 
@@ -211,8 +216,9 @@ def margins(figures, calibration_db, allowance=0.0):
     if figures.pole_hz:
         corner, value = worst(figures.pole_hz, least=True)
         found[f"least pole at {corner}"] = math.log10(value / POLE_HZ[0]) - held["pole"]
-        corner, value = worst(figures.pole_hz)
-        found[f"greatest pole at {corner}"] = math.log10(POLE_HZ[1] / value) - held["pole"]
+    if figures.pole_unloaded_hz:
+        corner, value = worst(figures.pole_unloaded_hz)
+        found[f"greatest unloaded pole at {corner}"] = math.log10(POLE_HZ[1] / value) - held["pole"]
     return found
 
 
@@ -222,69 +228,110 @@ def violated(figures, calibration_db, allowance=0.0, skip=()):
 
 
 class Problem:
-    """The stage as an optimisation problem, with a count of model evaluations and a cache."""
+    """The stage as a problem of the search: the corner noises as cases and every margin, at one split of the current."""
 
-    def __init__(self, calibration_db, corners=None, estimate="series"):
+    def __init__(self, calibration_db, corners=None, estimate="series", fast=True):
         self.calibration_db = calibration_db
         self.estimate = estimate
+        self.fast = fast
         self.corners = corners or alpf.corners()
-        self.evaluations = 0
-        self.cache = {}
+        self.bounds = [(low, high) for _, low, high, whole in VARIABLES if not whole]
+        self.splits = splits()
+        if not self.splits:
+            raise SizingFailed(f"supply current misses: no split of the follower and tail units within their bounds "
+                               f"fits the guard of {IDD_MAX_UA:g} uA")
 
-    def figures(self, values):
-        key = tuple(float(value) for value in values)
-        if key not in self.cache:
-            self.evaluations += 1
-            try:
-                self.cache[key] = figures_of(stage_of(values), self.corners, estimate=self.estimate)
-            except (lookup.RangeError, alpf.ModelError, sizing.SizingError):
-                self.cache[key] = None
-            if len(self.cache) > 4096:
-                self.cache.pop(next(iter(self.cache)))
-        return self.cache[key]
+    def figures(self, split, values):
+        try:
+            return figures_of(stage_of(full(split, values)), self.corners, fast=self.fast, estimate=self.estimate)
+        except (lookup.RangeError, alpf.ModelError, sizing.SizingError):
+            return None
 
-    def penalised(self, values):
-        found = self.figures(values)
+    def cases(self, split, values):
+        found = self.figures(split, values)
         if found is None:
-            return 1e6
-        shortfall = sum(-margin for margin in margins(found, self.calibration_db, 1.0).values() if margin < 0)
-        return found.worst_noise[1] + PENALTY * shortfall
+            return None
+        return (np.array([found.noise[name] for name in self.corners]),
+                np.array(list(margins(found, self.calibration_db, 1.0).values())))
 
-    def margin_vector(self, values):
-        found = self.figures(values)
-        if found is None:
-            return np.full(MARGINS, -1.0)
-        return np.array(list(margins(found, self.calibration_db, 1.0).values()))
+    def describe(self, point):
+        """The worst noise of a feasible point and its three least margins."""
+        found = self.figures(point.split, point.values)
+        named = margins(found, self.calibration_db, 1.0)
+        binding = ", ".join(f"{name} {value:.3g}" for name, value in sorted(named.items(), key=lambda item: item[1])[:3])
+        corner, noise = found.worst_noise
+        return (f"best {noise:.4f} uVrms at {corner} with {point.split[0]} and {point.split[1]} current units; "
+                f"least margins: {binding}")
 
 
-def minimise(objective, bounds, integrality, seed, constraints=None, popsize=12, maxiter=80):
-    """Differential evolution with a fixed seed on one core, then SLSQP on the continuous variables."""
-    result = optimize.differential_evolution(objective, bounds, seed=seed, popsize=popsize, maxiter=maxiter,
-                                             tol=1e-4, integrality=integrality, polish=False, workers=1,
-                                             init="sobol", updating="immediate")
-    best, best_value = np.array(result.x), float(result.fun)
-    free = [index for index, whole in enumerate(integrality) if not whole]
+def splits():
+    """Follower and tail units at the largest total that the supply guard allows, within their bounds."""
+    unit_ua = IBIAS_UA / REFERENCE_UNITS
+    bounds = {name: (low, high) for name, low, high, whole in VARIABLES if whole}
+    total = math.floor((IDD_MAX_UA - IBIAS_UA) / unit_ua + 1e-9)
+    found = []
+    for follower in range(bounds["follower_units"][0], bounds["follower_units"][1] + 1):
+        tail = total - 2 * follower
+        if bounds["tail_units"][0] <= tail <= bounds["tail_units"][1]:
+            found.append((follower, tail))
+    return found
 
-    def embed(part):
-        values = best.copy()
-        values[free] = part
-        return values
 
-    options = {"constraints": [{"type": "ineq", "fun": lambda part: constraints(embed(part))}]} if constraints else {}
-    polished = optimize.minimize(lambda part: objective(embed(part)), best[free], method="SLSQP",
-                                 bounds=[bounds[index] for index in free], options={"maxiter": 60, "ftol": 1e-6},
-                                 **options)
-    candidate = embed(polished.x)
-    value = objective(candidate)
-    if value < best_value and (not constraints or np.all(constraints(candidate) >= 0)):
-        best, best_value = candidate, value
-    return best, best_value
+def full(split, values):
+    """Every variable of VARIABLES from a split of the current units and the continuous variables."""
+    continuous = iter(values)
+    whole = iter(split)
+    return [next(whole) if is_whole else next(continuous) for _, _, _, is_whole in VARIABLES]
+
+
+def variables_of(stage):
+    """The split and the continuous variables of a sizing, the inverse of stage_of where the sizing follows its rules."""
+    bias, devices, resistors = stage["bias"], stage["mos"], stage["rppd"]
+    unit_ua = IBIAS_UA / REFERENCE_UNITS
+    mirror = sizing.mirror_resistors(stage)
+    pole = stage["cmim"]["pole"]
+    values = {
+        "follower_units": round(bias["follower_ua"] / unit_ua), "tail_units": round(bias["tail_ua"] / unit_ua),
+        "follower_l_um": devices["follower"]["l_um"],
+        "follower_density": math.log10(bias["follower_ua"] * 1e-6 / devices["follower"]["w_um"]),
+        "pair_l_um": devices["pair"]["l_um"],
+        "pair_density": math.log10(bias["tail_ua"] / 2 * 1e-6 / devices["pair"]["w_um"]),
+        "mirror_l_um": devices["reference"]["l_um"],
+        "mirror_density": math.log10(bias["ibias_ua"] * 1e-6 / (devices["reference"]["w_um"] * devices["reference"]["units"])),
+        "cascode_l_um": devices["reference_cascode"]["l_um"],
+        "cascode_density": math.log10(bias["ibias_ua"] * 1e-6 / (devices["reference_cascode"]["w_um"]
+                                                                 * devices["reference_cascode"]["units"])),
+        "rs_kohm": sizing.rppd_typical(resistors["degeneration"]["w_um"], resistors["degeneration"]["l_um"]) / 1e3,
+        "rl_kohm": sizing.rppd_typical(resistors["load"]["w_um"], resistors["load"]["l_um"]) / 1e3,
+        "cl_pf": pole["w_um"] * pole["l_um"] * alpf.CMIM_AREA["typ"] * 1e12,
+        "vin_dc_v": bias["vin_dc_v"],
+        "mirror_drop_v": (sizing.rppd_typical(mirror["reference"]["w_um"], mirror["reference"]["l_um"])
+                          * bias["ibias_ua"] * 1e-6 if mirror else 0.0),
+    }
+    split = tuple(values[name] for name, *_, whole in VARIABLES if whole)
+    return split, np.array([values[name] for name, *_, whole in VARIABLES if not whole], dtype=float)
+
+
+def given_start(problem, path):
+    """The committed sizing as a start where it loads, follows the sizer's variables and meets every margin."""
+    try:
+        split, values = variables_of(sizing.load(path))
+    except (sizing.SizingError, KeyError, ValueError):
+        return None
+    found = search.evaluate(problem, split, values)
+    return found if found.feasible else None
 
 
 def read_calibration(path=CALIBRATION, estimate="series"):
+    """The measured factor of a calibration file and the file's table.
+
+    start_db, where present, is the factor that the first round of the run that wrote the file
+    assumed; a run starts from it, so that a run with the same options repeats that run.
+    """
     try:
         data = tomllib.loads(pathlib.Path(path).read_text())
         value = float(data["factor_db"])
+        start = float(data.get("start_db", value))
         if data["estimate"] != estimate:
             raise SizingFailed(f"{path}: a calibration of the {data['estimate']} estimate, not of the {estimate} one")
     except FileNotFoundError:
@@ -293,9 +340,9 @@ def read_calibration(path=CALIBRATION, estimate="series"):
         raise SizingFailed(f"{path}: unreadable THD calibration ({error.strerror or error})") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizingFailed(f"{path}: unreadable THD calibration ({error})") from None
-    if not math.isfinite(value):
+    if not (math.isfinite(value) and math.isfinite(start)):
         raise SizingFailed(f"{path}: THD calibration is not a number")
-    return value, data
+    return value, dict(data, start_db=start)
 
 
 def trim(simulate, rl_kohm, iterations=3):
@@ -392,13 +439,16 @@ def load_resistance_kohm(stage):
 def main(argv):
     parser = argparse.ArgumentParser(prog="binsize size", description="sizing of a stage by scipy on its model")
     parser.add_argument("stage", choices=["alpf"])
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--popsize", type=int, default=15)
-    parser.add_argument("--maxiter", type=int, default=120)
-    parser.add_argument("--out", default="blocks/alpf/sizing.toml", help="sizing file to write")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the Sobol sample")
+    parser.add_argument("--samples", type=int, default=2048, help="points of the Sobol sample at each split")
+    parser.add_argument("--starts", type=int, default=2, help="SLSQP starts at each split")
+    parser.add_argument("--iterations", type=int, default=60, help="SLSQP iterations at most, each run")
+    parser.add_argument("-j", "--jobs", type=cli.job_count, default=os.cpu_count() or 1)
+    parser.add_argument("--start", default=str(SIZING), help="a sizing to start from as well, where it meets every margin")
+    parser.add_argument("--out", default=str(SIZING.relative_to(ROOT)), help="sizing file to write")
     parser.add_argument("--calibration", default=str(CALIBRATION), help="THD calibration file")
     parser.add_argument("--runs", default="build/size", help="folder of the run folders")
-    parser.add_argument("--rounds", type=int, default=3, help="optimisations at most, each after a new THD calibration")
+    parser.add_argument("--rounds", type=int, default=3, help="searches at most, each after a new THD calibration")
     parser.add_argument("--estimate", choices=list(ESTIMATES), default="series", help="THD estimate of the model")
     options = parser.parse_args(argv)
     command = "binsize size " + " ".join(shlex.quote(word) for word in argv)
@@ -409,28 +459,29 @@ def main(argv):
         except files.OutputError as error:
             raise SystemExit(f"binsize size: {option} {error}") from None
     try:
-        factor, _ = read_calibration(options.calibration, options.estimate)
+        _, calibration = read_calibration(options.calibration, options.estimate)
+        factor = start_factor = calibration["start_db"]
         corners = alpf.corners()
-        bounds = [(low, high) for _, low, high, _ in VARIABLES]
-        integrality = [whole for *_, whole in VARIABLES]
-        evaluations, seconds = 0, 0.0
+        evaluations, wall = 0, time.monotonic()
 
-        # optimise, measure the THD calibration on the sized pair, and optimise again with it where the
+        # search, measure the THD calibration on the sized pair, and search again with it where the
         # sizing misses a constraint with its own factor
         for round_index in range(options.rounds):
             problem = Problem(factor, corners, options.estimate)
-            start = time.process_time()
-            best, _ = minimise(problem.penalised, bounds, integrality, options.seed, problem.margin_vector,
-                               options.popsize, options.maxiter)
-            seconds += time.process_time() - start
-            evaluations += problem.evaluations
-            found = problem.figures(best)
-            if found is None:
-                raise SizingFailed("no sizing with an operating point at every corner was found")
-            broken = violated(found, factor, 1.0)
-            if broken:
+            given = [start for start in [given_start(problem, options.start)] if start is not None]
+            print(f"alpf: round {round_index + 1}, {len(problem.splits)} splits of the current, "
+                  f"{options.samples} samples and {options.starts} starts each, "
+                  f"{len(given)} given start{'' if len(given) == 1 else 's'}, {options.jobs} jobs", flush=True)
+            result = search.search(problem, options.seed, options.samples, options.starts, options.iterations,
+                                   options.jobs, given, report=search.progress("alpf", problem.describe))
+            evaluations += result.evaluations
+            if result.best is None:
+                if result.closest is None:
+                    raise SizingFailed("no sizing with an operating point at every corner was found")
+                broken = violated(problem.figures(result.closest.split, result.closest.values), factor, 1.0)
                 binding = min(broken, key=broken.get)
                 raise SizingFailed(f"no sizing meets every constraint; {binding} misses by {-broken[binding]:.3g}")
+            best = full(result.best.split, result.best.values)
             stage = stage_of(best, rounded=True)
             figures = figures_of(stage, corners, fast=False, estimate=options.estimate)
 
@@ -471,24 +522,26 @@ def main(argv):
 
     table = lookup.load(alpf.DEVICE, "tt")
     header = [f"generated by {command}; edit the command or its options, not this file",
-              f"seed {options.seed}, tables of {table.meta['kit_version']}, {evaluations} model evaluations in "
-              f"{seconds:.0f} s on one core, THD calibration {factor:+.2f} dB of the {options.estimate} estimate, "
-              f"gain midpoint {centre:.2f} dB "
+              f"seed {options.seed}, tables of {table.meta['kit_version']}, {evaluations} model evaluations, "
+              f"THD calibration {factor:+.2f} dB of the {options.estimate} estimate, gain midpoint {centre:.2f} dB "
               f"on the ac bench after the trim of RL"]
-    about = f"sized by {command} (differential evolution and SLSQP on the stage model)"
+    about = f"sized by {command} (Sobol sample and SLSQP on the stage model)"
     with files.replacing(options.out) as stream:
         stream.write(sizing_text(stage, header, about, predicted_figures(figures, factor)).encode())
-    write_calibration(options.calibration, factor, stage, corner, measured, estimate, command, options.estimate)
+    write_calibration(options.calibration, factor, stage, corner, measured, estimate, command, options.estimate,
+                      start_factor)
     print(f"{options.out}: worst noise {figures.worst_noise[1]:.3f} uVrms at {figures.worst_noise[0]}, "
-          f"{evaluations} model evaluations in {seconds:.0f} s")
+          f"{evaluations} model evaluations in {time.monotonic() - wall:.0f} s on {options.jobs} jobs")
 
 
-def write_calibration(path, factor, stage, corner, measured, estimate, command, kind):
+def write_calibration(path, factor, stage, corner, measured, estimate, command, kind, start):
     pair = stage["mos"]["pair"]
     text = "\n".join([
-        f"# written by {command}; the thd bench less the model's estimate on the sized pair",
+        f"# written by {command}; the thd bench less the model's estimate on the sized pair, and the",
+        "# factor that the run's first round assumed",
         f'estimate = "{kind}"',
         f"factor_db = {factor:.3f}",
+        f"start_db = {start:.3f}",
         f'corner = "{corner}"',
         f"bench_db = {measured:.3f}",
         f"estimate_db = {estimate:.3f}",

@@ -119,6 +119,12 @@ def check(data):
             raise SizingError(f"cmim.{name}: {part['w_um'] * part['l_um']:g} um2 is above the kit's "
                               f"{MAX_CMIM_UM2:g} um2")
 
+    # the layout draws each pair device as two common-centroid halves of equal finger count
+    pair = devices["pair"]
+    if pair["fingers"] % 2:
+        raise SizingError(f"mos.pair.fingers: {pair['fingers']} fingers cannot be split into two equal "
+                          "common-centroid halves; the pair needs an even finger count")
+
     # a mirror copies its reference only at the same L and finger width, by its width in units
     for name, (reference, current) in MIRRORS.items():
         device, source = devices[name], devices[reference]

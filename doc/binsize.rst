@@ -115,7 +115,7 @@ The accurate lookup is fast enough for every check of a sizing. ``make benchmark
 Sizing file
 -----------
 
-A sizing file holds every size and current of the alpf stage and is the one source of them. ``blocks/alpf/sizing.toml`` is the committed sizing, written by ``binsize size alpf`` at commit 3db9ab1, and ``tests/cases/first_cut.toml`` holds the first cut from the hand calculation. Sizes are in um, currents in uA and voltages in V, each key named with its unit. Every key listed below is required, except ``about``, the optional resistor ``rppd.mirror_source`` and the table ``predicted``, which the sizer writes for reading and which nothing reads back. An unknown key, a missing key, a value that is not a positive number, a size below the kit's minimum or a mirror that does not carry its stated current stops every command that reads the file, with a message that names the key.
+A sizing file holds every size and current of the alpf stage and is the one source of them. ``blocks/alpf/sizing.toml`` is the committed sizing, written by ``binsize size alpf`` (attempt 5 of ``reports/alpf/noise_attempts.md``), and ``tests/cases/first_cut.toml`` holds the first cut from the hand calculation. Sizes are in um, currents in uA and voltages in V, each key named with its unit. Every key listed below is required, except ``about``, the optional resistor ``rppd.mirror_source`` and the table ``predicted``, which the sizer writes for reading and which nothing reads back. An unknown key, a missing key, a value that is not a positive number, a size below the kit's minimum or a mirror that does not carry its stated current stops every command that reads the file, with a message that names the key.
 
 .. list-table::
    :header-rows: 1
@@ -202,12 +202,12 @@ Every device is sg13_hv_pmos. The device classes and the instances that they siz
      - C1
      - CL, between the outputs
 
-The mirror devices (``follower_source``, ``tail_source``) must have the reference's length and finger width, and so must the cascodes (``follower_cascode``, ``tail_cascode``) against the reference cascode, and their width times units against the reference branch must equal the ratio of their current to ``ibias_ua`` within 0.1%. ``rppd.mirror_source`` is the resistor in the reference's source. Each mirror gets one of the same width, with its length scaled so that its resistance at the typical corner is the reference's times the reference's units over the mirror's own, so that every device of the gate line drops the same voltage. A scaled length below the kit's 0.5 um stops the command. A resistor in some of the mirror sources alone would change their currents with the corner, because the low-voltage cascode pins the cascode sources.
+The mirror devices (``follower_source``, ``tail_source``) must have the reference's length and finger width, and so must the cascodes (``follower_cascode``, ``tail_cascode``) against the reference cascode, and their width times units against the reference branch must equal the ratio of their current to ``ibias_ua`` within 0.1%. Lengths and finger widths are compared to a relative 1e-6, because a width over a finger count is not exact in floating point. The pair's finger count must be even, because the layout draws each pair device as two common-centroid halves. ``rppd.mirror_source`` is the resistor in the reference's source. Each mirror gets one of the same width, with its length scaled so that its resistance at the typical corner is the reference's times the reference's units over the mirror's own, so that every device of the gate line drops the same voltage. A scaled length below the kit's 0.5 um stops the command. A resistor in some of the mirror sources alone would change their currents with the corner, because the low-voltage cascode pins the cascode sources.
 
 Schematic
 ---------
 
-``binsize schematic alpf [SIZING]`` checks the sizing and writes ``blocks/alpf/alpf.sch`` with the kit's xschem symbols (sg13_hv_pmos, rppd, cap_cmim) joined by net labels, the benches' include ``blocks/alpf/benches/sizing.inc`` with the sizing's ``vin_dc``, and xschem's netlist of the schematic, ``build/netlist/alpf.spice``, which signoff simulates as the stage. xschem runs in batch with the kit's ``xschemrc`` and writes the schematic as a ``.subckt`` with the pins in the order of ``alpf.sym``. ``--sch``, ``--include`` and ``--netlist`` write elsewhere. Nothing is written unless the sizing is sound and xschem netlists the schematic. A missing xschem, a failing xschem or a symbol that it cannot find stops the command with xschem's message.
+``binsize schematic alpf [SIZING]`` checks the sizing and writes ``blocks/alpf/alpf.sch`` with the kit's xschem symbols (sg13_hv_pmos, rppd, cap_cmim) joined by net labels, the benches' include ``blocks/alpf/benches/sizing.inc`` with the sizing's ``vin_dc`` and bias current (``ibias_dc``), and xschem's netlist of the schematic, ``build/netlist/alpf.spice``, which signoff simulates as the stage. xschem runs in batch with the kit's ``xschemrc`` and writes the schematic as a ``.subckt`` with the pins in the order of ``alpf.sym``. ``--sch``, ``--include`` and ``--netlist`` write elsewhere. Nothing is written unless the sizing is sound and xschem netlists the schematic. A missing xschem, a failing xschem or a symbol that it cannot find stops the command with xschem's message.
 
 ``make`` writes the schematic and the include into ``build/xschem`` from the committed sizing, and signoff's ``rebuilt`` check holds the committed files equal to them. After a change of the sizing, ``binsize schematic alpf`` writes the committed files again. The symbol ``blocks/alpf/alpf.sym`` is a source file, not generated, and kept.
 
@@ -218,7 +218,7 @@ Stage model
 
 Every branch current is the sizing's, because each mirror and cascode has its reference's length and current density. The operating point is iterated until no VSD or VSB moves by more than 10 uV: each device class is solved for the gm/ID at which its width carries its current, at its own VDS and VSB (to 1e-9 in ln ID, all classes in each lookup, each pass starting from the last pass's gm/ID and VGS at the nodes), and the node voltages follow from the VSGs down the chain (reference, cascode gates, follower sources, pair sources, tail, outputs). The rppd resistance is the r3_cmc body (the drawn width plus 6 nm in the subcircuit and 6 nm in the model, and the sheet resistance and temperature coefficients of the corner) plus 35 ohm um at each end. Its flicker noise is r3_cmc's, kfn (I/W)^afn W/L at the DC current, so Rs and RL carry flicker noise that grows with their current.
 
-The gain at 1 kHz is A_sf Gm RL' with the pole, where A_sf = gm1/(gm1 + gds1 + the output conductance of the cascoded source), Gm = gm5/(1 + gm5 Rs) and RL' is RL with the pair's output conductance. The input capacitance is Cgd1 + (1 - A_sf)(Cgs1 + Cgb1). The THD estimate is x^2/(12 D^3) with x = (gm/ID)5 A_sf 25 mV and D = 1 + gm5 Rs, uncalibrated.
+The differential pole is 1/(2 pi RL' (2 CL + Cload + Cgd5)), with the benches' 1 pF loads as Cload, and the unloaded pole is the same without them. The gain at 1 kHz is A_sf Gm RL' with the loaded pole, where A_sf = gm1/(gm1 + gds1 + the output conductance of the cascoded source), Gm = gm5/(1 + gm5 Rs) and RL' is RL with the pair's output conductance. The input capacitance is Cgd1 + (1 - A_sf)(Cgs1 + Cgb1). The THD estimate is x^2/(12 D^3) with x = (gm/ID)5 A_sf 25 mV and D = 1 + gm5 Rs, uncalibrated.
 
 Noise is referred to the sensor source ``vsig`` and reported by contributor, integrated from 100 Hz to 10 kHz and as a density at 1 kHz.
 
@@ -274,7 +274,9 @@ With no sizing named, it checks the committed sizing and the off-optimum sizings
 Sizer
 -----
 
-``binsize size alpf`` sizes the stage by differential evolution with a fixed seed (``--seed``, 1 by default) and then SLSQP on the continuous variables from the best point, both on the stage model with the tables sampled again on the current density (``lookup.Grid``), on one core. Between grid nodes the sampled tables reach further into weak inversion than the accurate lookup, which takes only the gm/ID that every node it reads reaches, so every device's gm/ID is held 1% inside the accurate lookup's range at the point (``Grid.within``), and a sizing found on the sampled tables can be evaluated accurately. The objective is the largest integrated noise over the six corners of the specification. Every constraint is evaluated at every corner, and the optimiser works to a penalty of 100 per unit of any margin that is missed.
+``binsize size alpf`` sizes the stage on the stage model with the tables sampled again on the current density (``lookup.Grid``). Between grid nodes the sampled tables reach further into weak inversion than the accurate lookup, which takes only the gm/ID that every node it reads reaches, so every device's gm/ID is held 1% inside the accurate lookup's range at the point (``Grid.within``), and a sizing found on the sampled tables can be evaluated accurately. The objective is the largest integrated noise over the six corners of the specification, and every constraint is evaluated at every corner.
+
+The follower and tail currents are whole units of 0.5 uA, and the search takes every split of them whose total is the largest that the supply guard allows (2 x follower units + tail units = 37, that is 19.5 uA with the reference, eleven splits within the bounds below). At each split a scrambled Sobol sample of the continuous variables (``--samples`` points, 2048 by default, ``--seed`` 1) is evaluated, and the best distinct points by the largest noise plus 100 per unit of missed margin (``--starts``, 2 by default) start a local search. So does the sizing of ``--start`` (the committed sizing by default) where it meets every constraint. The local search works in the unit box of the variables. A start that misses a margin is first moved by L-BFGS-B to the least squares of its misses. SLSQP then minimises an epigraph variable t under the constraints t - noise >= 0 at every corner and every margin >= 0, with finite differences of 1e-3 of each variable's range, at most ``--iterations`` iterations (60 by default), and runs again from its best feasible point while that improves by 0.1%, three runs at most. A point that the model cannot evaluate (no operating point, a lookup out of range) misses every constraint by more the further it lies from the run's start, so the solver steps back, and a start that the model cannot evaluate is infeasible and left alone. The best feasible point that any run visited wins. The samples and the starts run on ``-j`` processes, one core each, and give the same result on any count of them. Progress lines name the step, the count of model evaluations, the best feasible noise so far and its three least margins.
 
 .. list-table::
    :header-rows: 1
@@ -323,11 +325,13 @@ The fingers of every device are at most 10 um wide. The constraints are the spec
    * - drawn area of the gates, resistor bodies and CL
      - at most 10000 um2, half the area row, the rest for wiring, rings and dummies
    * - differential pole
-     - 60 kHz to 200 kHz at every corner, so that the gain at 10 kHz falls by less than 0.2 dB and CL stays small
+     - at least 60 kHz with the benches' 1 pF loads and at most 350 kHz with no load, at every corner, so that the gain at 10 kHz falls by less than 0.2 dB and the stage filters the modulator's ripple with any load of the V-I stage
+   * - pair fingers
+     - an even count, so that each pair device splits into two common-centroid halves
 
-The optimiser holds back a small allowance from each margin (0.2 dB of THD, 0.02 dB of gain, 2 mV of headroom and of the tail drop, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, CL to 0.1 um) and every constraint is checked again with the accurate model.
+The optimiser holds back a small allowance from each margin (0.2 dB of THD, 0.02 dB of gain, 2 mV of headroom and of the tail drop, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, the pair to an even finger count, CL to 0.1 um) and every constraint is checked again with the accurate model.
 
-The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The factor in ``blocks/alpf/thd_calibration.toml`` is used for the optimisation, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at the six corners until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count and time of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
+The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The optimisation starts from the factor that the first round of the run that wrote ``blocks/alpf/thd_calibration.toml`` assumed (its ``start_db``, or else its ``factor_db``), so that ``make size`` repeats the run that wrote the committed sizing, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at the six corners until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
 
 Crossings
 ---------

@@ -68,8 +68,8 @@ Findings of the first review
    * - 11
      - The follower-area fault can only be caught where the noise row passes.
      - sign-off (faults)
-     - The design is not changed to make the fault catchable. The fault stays on the open list while the noise row is open.
-     - Open list row for the follower-area fault (exists).
+     - The design is not changed to make the fault catchable. Superseded by case 32: an own row holds the noise limit at tt alone, which the sized stage meets.
+     - The row ``noise_typical`` of ``signoff/alpf.toml`` (case 32). The fault itself is not planted yet and stays on the open list.
 
 Cases of the second review
 --------------------------
@@ -220,8 +220,48 @@ Cases of the review of the sized stage
      - Severity
      - Fix
      - Covered by
+   * - 28
+     - Search ends above a feasible point. With the pole band at 60 to 350 kHz the differential evolution of seed 1 ended at 6.494 uVrms predicted at ss_hot_rc_low, while the committed sizing met every constraint at 6.226 and SLSQP on an epigraph variable reached 6.194 from it. Seeds ended 6% apart, and plain SLSQP runs stopped on line-search or singular-matrix failures after a step left the model's range.
+     - tool's main job (sizing)
+     - A Sobol sample at every split of the current units at the largest total of the supply guard, then SLSQP on an epigraph variable from the best distinct starts of each split and from the committed sizing where it meets every constraint, a start that misses a margin first moved to the margins by least squares, a step out of the model's range charged by its distance from the start, runs repeated from their best point, starts in parallel.
+     - ``test_search_finds_a_known_optimum_from_every_seed`` (a max of three cases under two margins, four seeds within 0.5%), ``test_two_seeds_of_the_sizer_agree_and_keep_their_start``, ``test_start_out_of_the_model_range_is_infeasible_in_the_sizer``; attempt 5 of ``reports/alpf/noise_attempts.md``.
+   * - 29
+     - Pole band of 60 to 200 kHz against the binding noise row: the larger CL takes area from the pair, about 1% of noise power at the worst corner.
+     - binding row (noise)
+     - The upper bound moves to 350 kHz, which the reference paper's rule of a hundredth of the locked frequency (section 2.4) turns into a VCO that locks at 35 MHz or above.
+     - The rows ``pole_loaded`` and ``pole_unloaded`` of ``signoff/alpf.toml`` (case 35), the sizer's pole margins and ``test_pole_just_past_and_inside_its_bounds``.
+   * - 30
+     - Bias current of the sizing not reaching the benches. A sizing with ``ibias_ua = 2.0`` was accepted and evaluated at 2 uA by the model, while the benches drove 1 uA.
+     - prediction proof
+     - The schematic writer puts the sizing's bias current into the benches' include as ``ibias_dc``.
+     - ``test_bias_current_of_the_sizing_reaches_the_benches`` (``tests/cases/sizing_bias_2ua.toml``, the branch currents of ngspice and the model within 2%).
+   * - 31
+     - Odd pair finger count. The sizing of attempt 2 had 89 fingers, which cannot be split into two equal common-centroid halves, and 88 or 90 fingers change W by 1.1%, outside the 1% size tolerance of LVS.
+     - layout (LVS)
+     - The sizer rounds the pair to an even finger count, and the sizing check refuses an odd one with the rule's reason.
+     - ``test_pair_rounded_to_an_even_finger_count``; the sizing check's refusal (``tests/test_schematic.py``); the committed sizing of attempt 5 (60 fingers).
+   * - 32
+     - Fault on a row that already fails. signoff judges a row as one item over all corners, and the noise row misses at the hot corners, so quartering the followers cannot turn a passing item into a failing one.
+     - sign-off (faults)
+     - An own row ``noise_typical`` holds the specification's noise limit at tt alone, and the follower-area fault must fail it.
+     - The row ``noise_typical`` (5.34 uVrms at tt on the schematic of attempt 5). The fault is not planted yet.
    * - 33
      - Accurate lookup slower than the simulator. The stage at six corners took 69 s with the accurate lookup and 63 ms with the sampled grid, against 4.1 s for ngspice's op, ac and noise benches on the same sizing. One corner spent 23.7 s in 551 calls of ``by_gm_id``, which solved VGS by a scalar root search at each of 19,860 nodes.
      - performance
      - ``by_gm_id`` solves VGS at every node it reads at once, and the stage model solves its eight device classes together and reuses each node's solution between passes. The values stay within 1e-4 relative of the old lookup. The sampled grid stays for the sizer, because the accurate lookup remains about seven times slower than it.
      - ``make benchmark`` (``reports/performance.md``: 0.76 s for the accurate lookup against 5.0 s for ngspice at six corners), ``tests/test_reference.py`` against values written by the old lookup.
+   * - 34
+     - The plan had ``make`` size the stage, so a change of the model or newer tables would start a search of minutes to hours in CI, and CI would sign off a freshly sized stage.
+     - CI time
+     - ``make`` and CI never run the sizer. ``make size`` does, and it starts from the factor that the committed calibration file records as its run's start, so that it repeats the run that wrote the committed sizing.
+     - The Makefile's ``all`` target; ``make size`` rerun on a clone of the committed tree.
+   * - 35
+     - Upper pole bound held only with the benches' 1 pF load. With no load the pole of attempt 2 rose from 318 kHz to 379 kHz at ss_hot_rc_low, and nothing in sign-off held it.
+     - modulator (VCO ripple)
+     - The upper bound holds with no output load and the lower bound with the 1 pF load. The ac bench reports both, the model and the sizer hold both, and two own rows hold the band.
+     - ``test_pole_with_and_without_the_load`` (the bench on a stand-in against the hand pole), ``test_model_pole_with_and_without_the_load_against_the_ac_bench`` (within 5%, where a load counted twice or left out moves the pole by a fifth or a third), the rows ``pole_loaded`` and ``pole_unloaded``.
+   * - 36
+     - Device-area cap as a proxy for the area row. Per-quarter wells, rings, well spacing and dummies make the pair block about 1.85 times its gate area, so 10000 um2 of devices come to about 20000 to 22000 um2 with routing.
+     - stretch row (area) against binding row (noise)
+     - The sizer is to hold a layout-area estimate at the area row, with the factor measured on the first stage layout. Until then the 10000 um2 of drawn device area stands.
+     - The sizer's area margin (``test_constraint_just_past_its_bound``). The factor is not measured yet.

@@ -75,6 +75,22 @@ def test_ac_figures_on_known_networks(tmp_path, stand_in, gain):
     assert values["bw_hz"] == pytest.approx(hand["bw_hz"], rel=0.02)
 
 
+def pole_gain(load):
+    def gain(f):
+        lower = parallel(100e3, 1 / (2j * math.pi * f * (1e-12 + load)))
+        return lower / (100e3 + lower)
+    return gain
+
+
+# the stand-in's own 1 pF equals the benches' load, so a load counted twice or not at all moves the pole
+# by a third or by half
+def test_pole_with_and_without_the_load(tmp_path):
+    values = ngspice.run(bench_copy(tmp_path, "ac", "pole_stage.spice"), ["bw_hz", "bw_unloaded_hz"])
+    assert values["bw_hz"] == pytest.approx(hand_figures(pole_gain(1e-12))["bw_hz"], rel=0.02)
+    assert values["bw_unloaded_hz"] == pytest.approx(hand_figures(pole_gain(0.0))["bw_hz"], rel=0.02)
+    assert values["bw_unloaded_hz"] == pytest.approx(2 * values["bw_hz"], rel=0.02)
+
+
 def test_hand_cases_differ_in_both_orders():
     hand = hand_figures(divider_gain)
     assert hand["gain_max_db"] - hand["gain_min_db"] > 0.5

@@ -109,7 +109,7 @@ def test_folder_as_sizing_fails(tmp_path):
 def test_folder_as_calibration_fails(tmp_path, monkeypatch):
     with pytest.raises(size.SizingFailed, match=f"{tmp_path}: unreadable THD calibration"):
         size.read_calibration(tmp_path)
-    monkeypatch.setattr(size, "minimise", never)
+    monkeypatch.setattr(size.search, "search", never)
     code = stopped(lambda: size.main(["alpf", "--calibration", str(tmp_path), "--out", str(tmp_path / "sizing.toml")]))
     assert code == f"binsize size: --calibration {tmp_path}: is a folder, not a file"
 
@@ -131,7 +131,7 @@ def test_crossings_report_in_a_missing_folder(tmp_path, monkeypatch):
 
 
 def test_size_out_in_a_missing_folder(tmp_path, monkeypatch):
-    monkeypatch.setattr(size, "minimise", never)
+    monkeypatch.setattr(size.search, "search", never)
     code = stopped(lambda: size.main(["alpf", "--out", str(tmp_path / "nodir" / "sizing.toml")]))
     assert code == f"binsize size: --out {tmp_path / 'nodir' / 'sizing.toml'}: folder {tmp_path / 'nodir'} does not exist"
 

@@ -44,7 +44,7 @@ def test_failed_simulation_is_reported_failed(tmp_path):
     netlist = tmp_path / "alpf.spice"
     netlist.write_text(".subckt alpf inp inn outp outn ibias vdd vss\n.ends alpf\n")
     include = tmp_path / "sizing.inc"
-    include.write_text(".param vin_dc=0.3\n")
+    include.write_text(".param vin_dc=0.3 ibias_dc=1u\n")
     found = crossings.simulate(point, ("op",), netlist, include, tmp_path / "runs")
     assert "error" in found
     verdicts = crossings.judge(point, found)

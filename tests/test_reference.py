@@ -35,9 +35,17 @@ def test_lookup_against_the_reference(row):
         assert found[name] == pytest.approx(expected, rel=RELATIVE, abs=0), name
 
 
+def loaded(path):
+    """A sizing of the reference; an odd pair of a sizing written before the even count was a rule is
+    rounded up, which the model does not see, because it reads the pair's total width only."""
+    data = tomllib.loads(path.read_text())
+    data["mos"]["pair"]["fingers"] += data["mos"]["pair"]["fingers"] % 2
+    return sizing.check(data)
+
+
 @pytest.mark.parametrize("row", REFERENCE["stages"], ids=lambda row: f"{row['sizing']}_{row['corner']}")
 def test_stage_model_against_the_reference(row):
-    stage = sizing.load(ROOT / row["sizing"])
+    stage = loaded(ROOT / row["sizing"])
     if "error" in row:
         with pytest.raises({"RangeError": lookup.RangeError, "ModelError": alpf.ModelError}[row["error"]]):
             alpf.evaluate(stage, row["corner"])

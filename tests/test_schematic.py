@@ -68,7 +68,8 @@ def test_first_cut_device_by_device(tmp_path):
             wanted["ng"] = str(size["fingers"])
         assert found[name][:2] == (nets, MODELS[group]), name
         assert {key: found[name][2][key] for key in wanted} == wanted, name
-    assert (tmp_path / "out" / "sizing.inc").read_text().splitlines()[-1] == f".param vin_dc={data['bias']['vin_dc_v']:g}"
+    assert (tmp_path / "out" / "sizing.inc").read_text().splitlines()[-1] == (f".param vin_dc={data['bias']['vin_dc_v']:g} "
+                                                                                f"ibias_dc={data['bias']['ibias_ua']:g}u")
 
 
 def test_committed_schematic_is_written_from_the_committed_sizing(tmp_path):
@@ -97,6 +98,8 @@ def edited(tmp_path, old, new):
     ("fingers = 20\n", "fingers = 20.5\n", "mos.follower.fingers: 20.5 is not a whole number"),
     ("tail_ua = 8.0\n", "tail_ua = 9.0\n", "mos.tail_source.units: a ratio of 8 to mos.reference carries 8 uA, not bias.tail_ua = 9 uA"),
     ("stage = \"alpf\"\n", "stage = \"nokit\"\n", "stage: 'nokit' is not alpf"),
+    ("[mos.pair]\nw_um = 200.0\nl_um = 2.0\nfingers = 10\n", "[mos.pair]\nw_um = 200.0\nl_um = 2.0\nfingers = 11\n",
+     "mos.pair.fingers: 11 fingers cannot be split into two equal common-centroid halves"),
     ("[bias]\n", "[bias\n", "not a TOML file"),
 ])
 def test_wrong_sizing_fails_and_writes_nothing(tmp_path, old, new, message):

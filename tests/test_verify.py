@@ -72,3 +72,20 @@ def test_no_singular_matrix_at_the_operating_point(tmp_path, case, bench, corner
         assert 8.5 < values["gain_min_db"] < 11.5
     else:
         assert thd.thd(*thd.read(deck.parent / "thd.dat"))["thd_db"] < -60
+
+
+# the sizing's bias current reaches the benches through the written include
+def test_bias_current_of_the_sizing_reaches_the_benches(tmp_path):
+    path = CASES / "sizing_bias_2ua.toml"
+    stage = verify.sizing.load(path)
+    out = tmp_path / "out"
+    xschem.write(path, out / "alpf.sch", out / "alpf.spice", out / "sizing.inc")
+    corner = alpf.corners()["tt"]
+    _, values = verify.run_bench(tmp_path, "devices", out / "alpf.spice", out / "sizing.inc", corner,
+                                 ["mr_id", "m3_id", "m7_id", "idd"])
+    prediction = alpf.evaluate(stage, corner)
+    assert values["mr_id"] == pytest.approx(2e-6, rel=0.02)
+    assert values["m3_id"] == pytest.approx(8e-6, rel=0.02)
+    assert values["m7_id"] == pytest.approx(16e-6, rel=0.02)
+    assert values["idd"] == pytest.approx(prediction.idd_a, rel=0.02)
+    assert prediction.idd_a == pytest.approx(34e-6)

@@ -311,6 +311,7 @@ class Prediction:
     density_1khz: dict
     noise: dict
     thd_series_db: float = math.nan
+    pole_unloaded_hz: float = math.nan
 
     @property
     def noise_v2(self):
@@ -421,6 +422,7 @@ def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
     transconductance = m5["gm"] / (degeneration + m5["gds"] * rs)
     output_r = rl / (1 + m5["gds"] * rl / degeneration)
     pole = 1 / (2 * math.pi * output_r * (2 * cl + LOAD + m5["cgd"]))
+    pole_unloaded = 1 / (2 * math.pi * output_r * (2 * cl + m5["cgd"]))
     gain = follower_gain * transconductance * output_r / math.hypot(1, 1e3 / pole)
 
     # input: Cgd is not bootstrapped, Cgs and Cgb follow the source (the bulk is on it)
@@ -485,4 +487,4 @@ def evaluate(stage, corner="tt", tables=None, iterations=30, fast=False):
     idd = ibias + 2 * follower + tail
     nodes.update({"outn": nodes["outp"], "fn": nodes["fp"], "sn": nodes["sp"], "n4": nodes["n3"]})
     return Prediction(corner, nodes, devices_out, gain, 20 * math.log10(gain), pole, cin, idd, thd,
-                      factor ** 2, density, noise, thd_series)
+                      factor ** 2, density, noise, thd_series, pole_unloaded)

@@ -61,7 +61,7 @@ def figure(prediction, name):
 
 
 def stages():
-    paths = [ROOT / "blocks" / "alpf" / "sizing.toml"] + sorted((ROOT / "tests" / "cases").glob("*.toml"))
+    paths = sorted((ROOT / "tests" / "cases").glob("*.toml"))
     for path in paths:
         try:
             stage = sizing.load(path)

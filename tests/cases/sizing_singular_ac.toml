@@ -1,5 +1,6 @@
 # written by binsize size alpf --seed 2 at commit 6d1d887 for the trim of RL (attempt 3 of
 # reports/alpf/noise_attempts.md); the ac bench at tt met a singular matrix at xdut.sn
+# its pair of 41 fingers is drawn as 42 of the same total width, the even count that the layout needs
 stage = "alpf"
 about = "a sizing on which a bench met a singular matrix"
 
@@ -48,7 +49,7 @@ units = 7
 [mos.pair]
 w_um = 401.8
 l_um = 3.3
-fingers = 41
+fingers = 42
 units = 1
 
 # M7

@@ -1,8 +1,8 @@
 * supply, bias, stage and load shared by the alpf benches
 
-* vin_dc of the sizing
+* vin_dc and the bias current of the sizing
 .include sizing.inc
-.param ibias_dc=1u sig_ac=1 vdd_ac=0
+.param sig_ac=1 vdd_ac=0
 
 * supply and bias
 vdd vdd 0 dc {vdd} ac {vdd_ac}
