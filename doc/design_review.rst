@@ -249,7 +249,7 @@ Cases of the review of the sized stage
      - Accurate lookup slower than the simulator. The stage at six corners took 69 s with the accurate lookup and 63 ms with the sampled grid, against 4.1 s for ngspice's op, ac and noise benches on the same sizing. One corner spent 23.7 s in 551 calls of ``by_gm_id``, which solved VGS by a scalar root search at each of 19,860 nodes.
      - performance
      - ``by_gm_id`` solves VGS at every node it reads at once, and the stage model solves its eight device classes together and reuses each node's solution between passes. The values stay within 1e-4 relative of the old lookup. The sampled grid stays for the sizer, because the accurate lookup remains about seven times slower than it.
-     - ``make benchmark`` (``reports/performance.md``: 0.76 s for the accurate lookup against 5.0 s for ngspice at six corners), ``tests/test_reference.py`` against values written by the old lookup.
+     - ``make benchmark`` (``reports/performance.md`` at commit 8e972e0: 0.70 s for the accurate lookup against 3.52 s for ngspice at six corners, 5.0 times less), ``tests/test_reference.py`` against values written by the old lookup.
    * - 34
      - The plan had ``make`` size the stage, so a change of the model or newer tables would start a search of minutes to hours in CI, and CI would sign off a freshly sized stage.
      - CI time
