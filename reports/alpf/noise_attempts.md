@@ -88,6 +88,40 @@ It meets every goal, its tail mirror device drops 0.400 V at ss_cold, its pole l
 
 What limits it: the seeds end 6% apart, each held by a different pair of the pole, the tail mirror device's drop, the gain centre and the headroom at ss_hot_rc_low, so the search does not reach one optimum under these constraints. The best of them, seed 1, is 1.9% above attempt 2 in predicted noise and 2.0% on the schematic. Its CL of 6 pF for the pole takes 3969 um2 of the area guard, against 1772 um2 in attempt 2, and the pair shrinks from 888/2.87 um to 363/3.46 um, so its flicker noise rises.
 
+## Attempt 5: the search of Sobol starts and an epigraph, four seeds
+
+Runs: `binsize size alpf --seed N --starts 2 --iterations 60 -j J --start tests/cases/sizing_attempt2_even.toml --out ... --calibration ... --runs ...` for seeds 1 to 4, with the calibration of attempt 2 (-0.255 dB) as the start, 2048 Sobol points at each of the eleven splits of the current, on the working tree that became commit 0e3ad95, whose search and model code are those of the commit. Seed 1 ran on 6 jobs, seeds 2 to 4 on 2 jobs each at the same time. The start, attempt 2 with its pair rounded to 88 fingers, misses the new pole bound, so it was not given to the search. `make size` on a copy of that working tree, on 8 jobs, wrote seed 1's sizing again, every size equal, in 79274 model evaluations and 2175 s, and its sizing is the committed one.
+
+What changed from attempt 4: the search of design review case 28 in place of differential evolution, the pole band at 60 kHz with the benches' 1 pF loads and 350 kHz without a load (cases 29 and 35), and the pair rounded to an even finger count (case 31).
+
+| Seed | Predicted noise at ss_hot_rc_low (uVrms) | Rounds | Split (follower, tail units) | Pair | Smallest margins at the search's end | Model evaluations | Wall time |
+|---|---|---|---|---|---|---|---|
+| 1 | 6.101 | 1 | 7, 23 | 582.6/3.59 um, 60 fingers | unloaded pole, gain centre, area | 79274 | 2107 s on 6 jobs |
+| 2 | 6.147 | 2 | 7, 23 | 1194/1.61 um, 120 fingers | tail source drop, THD, unloaded pole | 188186 | 8986 s on 2 jobs |
+| 3 | 6.109 | 1 | 7, 23 | 1271/1.32 um, 128 fingers | unloaded pole, gain centre, tail source drop | 92289 | 5109 s on 2 jobs |
+| 4 | 6.120 | 1 | 8, 21 | 748.6/2.82 um, 76 fingers | unloaded pole, gain centre, area | 89315 | 5138 s on 2 jobs |
+
+Seed 2's first round predicted 6.100 uVrms, but its pair measured a calibration of +0.11 dB at ff_hot against the -0.255 dB assumed, so it missed the THD guard with its own factor, and its second round, with +0.11 dB, ended at 6.147 uVrms and measured +0.01 dB. The other seeds' pairs measured +0.25, -0.21 and -0.23 dB, so their first rounds stood.
+
+The four written sizings end within 0.75% of each other in predicted noise (6.101 to 6.147 uVrms), and the first rounds within 0.33%, at different pairs and two splits of the current, so the model's optimum is flat across them. Seed 1's sizing meets every row but the noise row on its schematic in a whole `signoff run signoff/alpf.toml` on the working tree that became commit 0e3ad95 with this sizing:
+
+| Corner | Model (uVrms) | ngspice (uVrms) | THD, thd bench (dB) |
+|---|---|---|---|
+| tt | 5.340 | 5.340 | -62.52 |
+| ss_cold | 4.607 | 4.614 | -64.53 |
+| ff_hot | 5.985 | 5.975 | -60.92 |
+| ff_hot_low | 5.985 | 5.975 | -60.92 |
+| ss_hot_rc_low | 6.101 | 6.122 | -61.06 |
+| ff_cold_rc_high | 4.492 | 4.496 | -64.48 |
+
+The sizing: followers 403.4/0.94 um at 3.5 uA, pair 582.6/3.59 um in 60 fingers at 5.75 uA each, tail 11.5 uA, mirrors 2.19/8.93 um per unit with a 0.45 V drop in every source, cascodes 2.07/1.07 um, Rs 15.9 kohm, RL 79.4 kohm after the trim, CL 3.6 pF (49 x 49 um), `vin_dc` 0.205 V, 19.5 uA. Its pole lies at 201 kHz to 282 kHz with the loads and 226 kHz to 324 kHz without, and its own pair measured a calibration of +0.25 dB, so the THD guard binds with its own factor: the thd bench gives -60.92 dB at ff_hot. At ss_hot_rc_low the model's figures in the sizing file split the 37.2 uV2 as followers 51%, Rs 17%, pair 13%, RL 10%, sensor resistors 7% and follower current sources 3%.
+
+A scratch run of the same search with the area guard lifted, by a script outside the repository that sets `binsize.size.AREA_MAX_UM2` to 1e12 (512 Sobol points and one start at each split, and the committed sizing as a given start, seed 1, calibration -0.255 dB), ended at 6.010 uVrms predicted at ss_hot_rc_low with 37877 um2 of drawn devices, at the same split of 7 and 23 units, where the gain centre, the THD guard and the tail mirror device's drop bind. Four times the device area thus buys 1.5% of noise in the model, and the row stays out of reach of the model even then.
+
+After extraction (`reports/alpf/extraction.md`) the stage gives 6.004 uVrms at ss_hot_rc_low and meets the row at the other five corners, 0.118 uVrms less than its schematic. The extracted netlist sets the kit's `pre_layout` to 0, which takes the model's own estimate of each device's layout capacitance out, and the drawn wiring then adds less than that estimate: the noise bench at ss_hot_rc_low on the schematic with every MOS at `pre_layout=0` (a scratch run of the bench on the netlist that `binsize schematic alpf` writes, with that parameter added) gives 5.878 uVrms, and the extracted wiring adds 0.126 uVrms to it. The input capacitance at tt moves the same way, 69.1 fF on the schematic, 21.5 fF at `pre_layout=0` and 39.8 fF after extraction.
+
+What limits it: at every seed's end the pole's upper bound, the gain centre and the THD guard bind together with the area guard or the tail mirror device's drop. Less current in the followers than attempt 2 (3.5 against 4 uA) buys more tail current, so the pair and Rs give less noise, while the followers sit at the optimum of their capacitive factor.
+
 ## Conclusion
 
-The best figure of the attempts is attempt 2, 6.242 uVrms at ss_hot_rc_low on the schematic, which is the committed sizing. Its noise power at that corner, 38.8 uV2, must fall by 7% to meet the row. The followers (18 uV2, half of it flicker) sit at the optimum of their capacitive factor against the 2 pF sensor, the sensor's own resistors are 2.5 uV2, and the rest is thermal and flicker noise that only more current, more area or less degeneration lowers. In attempt 1 the THD guard of -61 dB set the degeneration. In attempt 2 the area guard and the current step held the sizing, with 1.2 dB of THD unused, worth about 0.04 uVrms. The present sizer, which also holds the pole band, the headroom at every corner and the tail mirror device's goal, ends 1.9% to 8% higher in predicted noise (attempt 4), because the capacitor for the pole takes area from the pair. Without the THD and current guards (THD at the row's -60 dB and 20 uA), an estimate from the contributors above, not a run, gives about 6.15 uVrms: 1 dB of THD is 4% of degeneration and so about 5% of Rs, and 2.6% more current lowers the thermal terms by as much. That agrees with the hand study (6.14 uVrms at -61.0 dB, 5.97 uVrms at -60.3 dB and 19.97 uA). The row is therefore out of reach for this topology within the sizer's guard bands, and it stays open with the best figure.
+The best figure of the attempts is attempt 5, the committed sizing: 6.122 uVrms at ss_hot_rc_low on its schematic and 6.004 uVrms after extraction, where the row is met at the other five corners. Its noise power at that corner after extraction must fall by 0.13% to meet the row. The followers sit at the optimum of their capacitive factor against the 2 pF sensor and carry half of the noise power, the sensor's own resistors are 2.5 uV2, and the rest is thermal and flicker noise that only more current, more area or less degeneration lowers. In attempt 5 the supply guard's largest step of current, the pole's upper bound without a load, the gain centre and the THD guard bind together, and lifting the area guard buys 1.5% in the model. The row is therefore out of reach for this topology within the sizer's guard bands on the schematic, and it stays open with the best figure after extraction.
