@@ -16,10 +16,13 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
 	touch $@
 
-layout: $(GDS)
+layout: $(GDS) build/gds/alpf.gds
 
 build/gds/%.gds: binsize/layout/*.py | $(INSTALLED)
 	$(PYTHON) -m binsize.layout.build build/gds $*
+
+build/gds/alpf.gds: $(SIZING) binsize/layout/*.py binsize/sizing.py binsize/xschem.py | $(INSTALLED)
+	$(PYTHON) -m binsize.cli layout alpf $(SIZING) --out $@
 
 # xschem writes no netlist and no message without its folder in HOME
 schematic: build/netlist/alpf.spice

@@ -7,6 +7,7 @@ import sys
 COMMANDS = {
     "characterise": ("gm/ID tables of the hv devices from batch ngspice", "binsize.characterise"),
     "schematic": ("xschem schematic and netlist of a stage from its sizing", "binsize.xschem"),
+    "layout": ("layout of a stage from its sizing", "binsize.layout.alpf"),
     "verify": ("the stage model against ngspice on sizing files", "binsize.verify"),
     "size": ("sizing of a stage by scipy on its model", "binsize.size"),
     "crossings": ("the stage's benches at every crossing of the specification's ranges", "binsize.crossings"),

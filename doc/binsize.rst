@@ -1,7 +1,7 @@
 binsize manual
 ==============
 
-binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices, the lookup in its tables, the sizing file and the schematic written from it, the stage model and its check against ngspice, and the distortion post-processor of the benches. The tables themselves are described in ``data/gmid/README.md``.
+binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices, the lookup in its tables, the sizing file and the schematic and layout drawn from it, the stage model and its check against ngspice, and the distortion post-processor of the benches. The tables themselves are described in ``data/gmid/README.md``.
 
 Characterisation
 ----------------
@@ -76,6 +76,8 @@ Commands
      - gm/ID tables of both devices from batch ngspice
    * - ``binsize schematic alpf [SIZING]``
      - the xschem schematic of the stage from a sizing file, and its netlist
+   * - ``binsize layout alpf [SIZING]``
+     - the layout of the stage from a sizing file
    * - ``binsize verify alpf [SIZING...]``
      - the stage model against ngspice on sizing files
    * - ``binsize size alpf``
@@ -97,6 +99,9 @@ Commands
    * - ``schematic``
      - the schematic, the include and the netlist are written
      - the sizing is refused or xschem failed; nothing is written
+   * - ``layout``
+     - the GDS is written
+     - the sizing is refused, a size cannot be drawn or a net cannot be routed; nothing is written
    * - ``verify``
      - every gating figure is within 10% of ngspice
      - a figure differs by more than 10%, or a sizing, a bench or the model could not run
@@ -210,6 +215,33 @@ Schematic
 ``binsize schematic alpf [SIZING]`` checks the sizing and writes ``blocks/alpf/alpf.sch`` with the kit's xschem symbols (sg13_hv_pmos, rppd, cap_cmim) joined by net labels, the benches' include ``blocks/alpf/benches/sizing.inc`` with the sizing's ``vin_dc`` and bias current (``ibias_dc``), and xschem's netlist of the schematic, ``build/netlist/alpf.spice``, which signoff simulates as the stage. xschem runs in batch with the kit's ``xschemrc`` and writes the schematic as a ``.subckt`` with the pins in the order of ``alpf.sym``. ``--sch``, ``--include`` and ``--netlist`` write elsewhere. Nothing is written unless the sizing is sound and xschem netlists the schematic. A missing xschem, a failing xschem or a symbol that it cannot find stops the command with xschem's message.
 
 ``make`` writes the schematic and the include into ``build/xschem`` from the committed sizing, and signoff's ``rebuilt`` check holds the committed files equal to them. After a change of the sizing, ``binsize schematic alpf`` writes the committed files again. The symbol ``blocks/alpf/alpf.sym`` is a source file, not generated, and kept.
+
+Layout
+------
+
+``binsize layout alpf [SIZING]`` draws the stage from a sizing file with the project's own primitives in ``binsize/layout`` and writes ``build/gds/alpf.gds`` (``--out`` writes elsewhere), with the top cell ``alpf``. ``make`` draws it from the committed sizing, so the layout and the netlist always come from the same file. ``--areas`` prints the bounding-box area of the stage and of each block beside the block's drawn device area (gate W L, resistor bodies and CL), and the routing as what the blocks' boxes leave of the stage's box. ``python -m binsize.layout.build FOLDER alpf`` draws it from the committed sizing as well.
+
+The followers, the resistors and CL sit side by side in the bottom row, the pair above them and the mirror array on top, which is made about as wide as the wider of the two rows below. Every device of the netlist is drawn with its W, L, finger count and resistor geometry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - ``pair``
+     - M5 and M6 as a 2 x 2 common-centroid array (A B over B A), the lower quarters the upper ones turned by 180 degrees, each quarter half of its device's fingers in its own n-well with an n-type ring joined to the device's source in Metal1, one dummy finger at each end of each row with its gate and diffusion on that source, and one p-type ring at vss around the four wells
+   * - ``followers``
+     - M1 and M2 side by side and mirrored, each in its own n-well with its ring on its source; ``inp`` and ``inn`` leave the wells outward on their own Metal2
+   * - ``mirrors``
+     - the units of MR, M3, M4 and M7 in one row and those of MRC, M3C, M4C and M8 in the row above, each device's units spread evenly along its row, in row pairs with a dummy at each end of each row that has every terminal at vdd, all in one n-well with its ring and ties at vdd; each unit reaches its nets by Metal1 stubs to Metal2 tracks in the channels between the rows
+   * - ``resistors``
+     - rppd stripes joined in series on Metal2, R1 with R2 and R3 with R4 interdigitated stripe by stripe, R5 and each mirror source resistor (RS3 with RS4) in groups of their own, a dummy stripe tied to vss at each side of every group
+   * - ``capacitor``
+     - C1 beside the resistors, with ``outp`` on its top plate (TopMetal1) and ``outn`` on its bottom plate (Metal5)
+
+Each resistor is split into stripes no longer than CL's side or 20 um, whichever is longer. The stripe count is chosen so that the stripes divide the length exactly on the 5 nm grid where one of four counts does. Otherwise the stripes are rounded, and the total differs from the sizing by at most 2.5 nm a stripe. Every net is routed as one Metal4 trunk with a Metal3 drop to each of its blocks' Metal2 ports, and nothing is routed over CL. The pins are labelled on their trunks, and the inputs on their Metal2. VSS is the only net that taps the substrate.
+
+The pair is drawn in two equal halves of a device, so an odd finger count of ``mos.pair`` stops the command with a message that names that rule. A finger width off the 10 nm grid, a size below a kit minimum or a net that cannot be routed stops it too.
 
 Stage model
 -----------

@@ -9,7 +9,7 @@ def test_no_folder_fails():
 
 
 def test_unknown_cell_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no primitive test cell named prim_nothing"):
+    with pytest.raises(SystemExit, match="no primitive test cell or stage named prim_nothing"):
         build.main([str(tmp_path), "prim_nothing"])
     assert not list(tmp_path.iterdir())
 

@@ -76,14 +76,60 @@ def test_gate_area(kind, w, l, fingers):
 
 
 @pytest.mark.parametrize("kind", ["pmos", "nmos"])
-def test_terminals_on_metal1(kind):
+def test_terminals(kind):
     layout = new_layout()
     primitive = hv_mos(layout, kind, 5, 1, 2)
-    metal = region(primitive.cell, layers.METAL1)
     assert sorted(primitive.terminals) == ["b", "d", "g", "s"]
+    wanted = {"b": layers.METAL1, "d": layers.METAL1, "g": layers.METAL2, "s": layers.METAL1}
     for terminal, (layer, shape) in primitive.terminals.items():
-        assert layer == layers.METAL1, terminal
-        assert not shape.empty() and (db.Region(shape) - metal).is_empty(), terminal
+        assert layer == wanted[terminal], terminal
+        assert not shape.empty() and (db.Region(shape) - region(primitive.cell, layer)).is_empty(), terminal
+    # the gate line reaches the poly only through its pads
+    assert not (region(primitive.cell, layers.VIA1) & db.Region(primitive.terminals["g"][1])).is_empty()
+
+
+def test_buses_on_metal2():
+    layout = new_layout()
+    primitive = hv_mos(layout, "pmos", 5, 1, 2, buses=True)
+    assert {name: layer for name, (layer, _) in primitive.terminals.items()} == {
+        "b": layers.METAL1, "d": layers.METAL2, "g": layers.METAL2, "s": layers.METAL2}
+
+
+# variants for arrays
+
+@pytest.mark.parametrize("dummies, first, fingers", [((1, 0), "s", 4), ((0, 1), "s", 4), ((0, 1), "d", 5),
+                                                      ((1, 1), "s", 2)])
+def test_dummy_fingers(dummies, first, fingers):
+    layout = new_layout()
+    primitive = hv_mos(layout, "pmos", 2, 0.5, fingers, dummies=dummies, first=first)
+    gate = region(primitive.cell, layers.GATPOLY) & region(primitive.cell, layers.ACTIV)
+    assert gate.count() == fingers + sum(dummies)
+    # the dummies' poly stands apart from the gate bar
+    assert region(primitive.cell, layers.GATPOLY).merged().count() == 1 + sum(dummies)
+
+
+@pytest.mark.parametrize("dummies, first, fingers", [((1, 0), "d", 4), ((0, 1), "s", 3), ((2, 0), "s", 2),
+                                                      ((True, 0), "s", 2)])
+def test_dummy_beside_a_drain_refused(dummies, first, fingers):
+    refused_with = (ValueError, TypeError)
+    with pytest.raises(refused_with):
+        hv_mos(new_layout(), "pmos", 2, 0.5, fingers, dummies=dummies, first=first)
+
+
+def test_tied_dummy_has_one_metal1_net():
+    layout = new_layout()
+    primitive = hv_mos(layout, "pmos", 2, 0.5, 1, ring=False, tied=True)
+    assert region(primitive.cell, layers.METAL1).merged().count() == 1
+    assert "g" not in primitive.terminals
+    assert region(primitive.cell, layers.NWELL).is_empty() and region(primitive.cell, layers.THICKGATEOX).is_empty()
+
+
+def test_source_bulk_joins_ring():
+    layout = new_layout()
+    primitive = hv_mos(layout, "pmos", 2, 0.5, 2, bulk="source")
+    metal = region(primitive.cell, layers.METAL1).merged()
+    source = metal.interacting(db.Region(primitive.terminals["s"][1]))
+    assert source.interacting(db.Region(primitive.terminals["b"][1])).count() == 1
 
 
 def test_equal_devices_get_cells_of_their_own():

@@ -6,7 +6,7 @@ import pytest
 from binsize.layout import layers, new_layout
 from binsize.layout.build import BUILDERS
 from binsize.layout.cmim import cmim
-from binsize.layout.rppd import rppd
+from binsize.layout.rppd import rppd, rppd_group
 
 
 def region(cell, layer):
@@ -73,6 +73,26 @@ def test_rppd_terminals():
     check_terminals(primitive, {"a": layers.METAL1, "b": layers.METAL1, "bn": layers.METAL1})
     tie = region(primitive.cell, layers.ACTIV) & region(primitive.cell, layers.PSD)
     assert tie.interacting(db.Region(primitive.terminals["bn"][1])).count() == 1
+
+
+# rppd groups
+
+def test_rppd_group_interdigitated():
+    layout = new_layout()
+    primitive = rppd_group(layout, 1, 20, [None, "R1", "R2", "R1", "R2", None])
+    assert sorted(primitive.terminals) == ["R1.a", "R1.b", "R2.a", "R2.b", "vss.0", "vss.1"]
+    assert {metal for metal, _ in primitive.terminals.values()} == {layers.METAL2}
+    body = region(primitive.cell, layers.GATPOLY) & region(primitive.cell, layers.SALBLOCK)
+    assert body.count() == 6 and body.area() == 6 * 1000 * 20000
+    # a two-stripe resistor ends on the bottom of its second stripe, beside its own start
+    first, second = (primitive.terminals[f"R1.{end}"][1] for end in "ab")
+    assert first.center().y == second.center().y and second.center().x - first.center().x == 2 * 1180
+
+
+@pytest.mark.parametrize("owners", [["R1", None, "R1"], [None, None], []])
+def test_rppd_group_refused(owners):
+    with pytest.raises(ValueError):
+        rppd_group(new_layout(), 1, 20, owners)
 
 
 # cap_cmim limits

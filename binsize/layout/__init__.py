@@ -3,6 +3,7 @@
 import dataclasses
 import math
 import numbers
+import pathlib
 
 import klayout.db as db
 
@@ -50,6 +51,11 @@ def checked_count(value, what):
     return int(value)
 
 
+def grid(value, step=5):
+    """A coordinate in database units moved down onto the manufacturing grid."""
+    return value // step * step
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
@@ -73,3 +79,15 @@ def test_cell(layout, name, primitive, ports):
         if metal in layers.PIN:
             top.shapes(layout.layer(*layers.PIN[metal])).insert(shape)
     return top
+
+
+def save(layout, path):
+    """Write a layout as GDS, through a partial file that is renamed when complete."""
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".part")
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(partial), options)
+    partial.rename(path)
+    return path

@@ -1,40 +1,21 @@
-"""Write the GDS of every primitive test cell."""
+"""Write the GDS of the primitive test cells and of the stage."""
 
 import pathlib
 import sys
 
-import klayout.db as db
+from . import alpf, cmim, mos, new_layout, rppd, save  # noqa: F401 the primitives register their test cells
+from .registry import BUILDERS
 
-from . import new_layout
-
-BUILDERS = {}
-
-
-def register(name):
-    """Add a test cell builder: a function of a layout that returns the top cell."""
-    def wrap(function):
-        BUILDERS[name] = function
-        return function
-    return wrap
-
-
-def load():
-    from . import mos, rppd, cmim  # noqa: F401 the modules register their test cells
+STAGES = {"alpf": alpf}
 
 
 def write(name, folder):
-    load()
+    path = pathlib.Path(folder) / f"{name}.gds"
+    if name in STAGES:
+        return STAGES[name].write(STAGES[name].SIZING, path)
     layout = new_layout()
-    top = BUILDERS[name](layout)
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.gds"
-    partial = path.with_suffix(".gds.part")
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    layout.write(str(partial), options)
-    partial.rename(path)
-    return path
+    BUILDERS[name](layout)
+    return save(layout, path)
 
 
 def main(argv=None):
@@ -42,14 +23,12 @@ def main(argv=None):
     if not argv:
         raise SystemExit("usage: python -m binsize.layout.build FOLDER [CELL ...]")
     folder, names = argv[0], argv[1:]
-    load()
+    for name in names:
+        if name not in BUILDERS and name not in STAGES:
+            raise SystemExit(f"no primitive test cell or stage named {name}")
     for name in names or sorted(BUILDERS):
-        if name not in BUILDERS:
-            raise SystemExit(f"no primitive test cell named {name}")
         print(write(name, folder))
 
 
 if __name__ == "__main__":
-    # run through the package's module, whose registry the primitives fill
-    from binsize.layout.build import main as run
-    run()
+    main()

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import Primitive, box, checked_size, layers, test_cell
-from .build import register
+from .registry import register
 
 # rule values in nm
 MIN_WIDTH = 1140  # MIM.a

@@ -1,9 +1,10 @@
-"""Thick-oxide MOS transistors with their own body ring."""
+"""Thick-oxide MOS transistors: a row of fingers with source and drain buses and a gate line on Metal2."""
 
 import klayout.db as db
 
-from . import DBU, Primitive, box, checked_count, checked_size, layers, test_cell
-from .build import register
+from . import DBU, Primitive, box, checked_count, checked_size, layers, test_cell, via
+from .registry import register
+from .ring import contacts, guard_ring
 
 # kit minimums of sg13_hv_pmos and sg13_hv_nmos, in um
 MIN_WIDTH = {"pmos": 0.30, "nmos": 0.30}
@@ -11,7 +12,6 @@ MIN_LENGTH = {"pmos": 0.40, "nmos": 0.45}
 
 # layout rules, in nm
 CONT = 160  # Cnt.a
-CONT_SPACE = 180  # Cnt.b
 ACTIV_OVER_CONT = 70  # Cnt.c
 POLY_OVER_CONT = 70  # Cnt.d
 CONT_TO_GATE = 110  # Cnt.f
@@ -27,10 +27,9 @@ INNER = 2 * CONT_TO_GATE + CONT
 BAR = CONT + 2 * POLY_OVER_CONT
 BUS = 500
 GAP = 300
-TIE = CONT + 2 * ACTIV_OVER_CONT
+PAD = 300
 # the ring keeps clear of the device pSD on a pmos and of the gates on an nmos (pSD.j1)
 CLEARANCE = 600
-TIE_PSD = 100
 
 
 def check(kind, w, l, fingers, name):
@@ -44,40 +43,52 @@ def check(kind, w, l, fingers, name):
     return width, gate, fingers
 
 
-def contacts(low, high):
-    """Lower edges of the contacts that fit in a column from low to high, centred."""
-    count = max(1, (high - low + CONT_SPACE) // (CONT + CONT_SPACE))
-    span = count * CONT + (count - 1) * CONT_SPACE
-    first = low + (high - low - span) // 10 * 5
-    return [first + i * (CONT + CONT_SPACE) for i in range(count)]
+def strip_nets(fingers, first, dummies):
+    """Net of every diffusion strip, left to right; a dummy shares the net of the strip beside it."""
+    other = {"s": "d", "d": "s"}
+    real = [first if index % 2 == 0 else other[first] for index in range(fingers + 1)]
+    left, right = dummies
+    if (left and real[0] != "s") or (right and real[-1] != "s"):
+        raise ValueError("a dummy finger must sit beside a source strip")
+    return ["s"] * left + real + ["s"] * right
 
 
-def ring(cell, layer, inner, width):
-    outer = inner.enlarged(width, width)
-    box(cell, layer, outer.left, outer.bottom, outer.right, inner.bottom)
-    box(cell, layer, outer.left, inner.top, outer.right, outer.top)
-    box(cell, layer, outer.left, inner.bottom, inner.left, inner.top)
-    box(cell, layer, inner.right, inner.bottom, outer.right, inner.top)
-    return outer
+def hv_mos(layout, kind, w, l, fingers, name=None, ring=True, bulk="ring", dummies=(0, 0), first="s",
+           tied=False, implant=True, buses=False):
+    """One device of fingers of w x l um, or a dummy with every terminal joined (tied).
 
-
-def hv_mos(layout, kind, w, l, fingers, name=None):
+    ring draws the body ring, the well and the thick oxide around the device; without it the caller
+    draws them for an array. bulk="source" joins the ring to the source bus in Metal1. dummies adds
+    (left, right) dummy fingers beside source strips, their gates tied to the source. buses adds Metal2
+    over the source and drain buses, which are then the terminals.
+    """
     width, gate, fingers = check(kind, w, l, fingers, name)
+    if bulk not in ("ring", "source"):
+        raise ValueError(f"bulk must be ring or source, not {bulk!r}")
+    if len(dummies) != 2 or any(isinstance(count, bool) or count not in (0, 1) for count in dummies):
+        raise ValueError(f"dummies must be two counts of 0 or 1, not {dummies!r}")
+    left_dummies, right_dummies = dummies
+    if first not in ("s", "d"):
+        raise ValueError(f"first must be s or d, not {first!r}")
+    nets = strip_nets(fingers, first, (left_dummies, right_dummies))
+    total = fingers + left_dummies + right_dummies
     cell = layout.create_cell(layout.unique_cell_name(name or f"hv{kind}_w{width}_l{gate}_f{fingers}"))
 
     def cut(left, bottom):
         box(cell, layers.CONT, left, bottom, left + CONT, bottom + CONT)
 
     # diffusion and gate fingers
-    right = 2 * OUTER + fingers * gate + (fingers - 1) * INNER
+    right = 2 * OUTER + total * gate + (total - 1) * INNER
     box(cell, layers.ACTIV, 0, 0, right, width)
-    gates = [OUTER + k * (gate + INNER) for k in range(fingers)]
+    gates = [OUTER + k * (gate + INNER) for k in range(total)]
+    real = gates[left_dummies:total - right_dummies]
     bar_top = -GAP
     bar_bottom = bar_top - BAR
+    bar_middle = (bar_top + bar_bottom) // 2
     for left in gates:
         box(cell, layers.GATPOLY, left, bar_bottom, left + gate, width + GATE_END)
 
-    # source and drain strips, sources at even positions
+    # strips, buses and gate pads under the drain strips
     source_top = bar_bottom - GAP
     source_bottom = source_top - BUS
     drain_bottom = width + GAP
@@ -85,57 +96,62 @@ def hv_mos(layout, kind, w, l, fingers, name=None):
     rows = contacts(ACTIV_OVER_CONT, width - ACTIV_OVER_CONT)
     columns = [ACTIV_OVER_CONT] + [left + gate + CONT_TO_GATE for left in gates[:-1]]
     columns.append(right - ACTIV_OVER_CONT - CONT)
-    for i, column in enumerate(columns):
+    pads = []
+    for column, net in zip(columns, nets):
         for row in rows:
             cut(column, row)
-        if i % 2:
-            box(cell, layers.METAL1, column - METAL_END, rows[0] - METAL_END, column + CONT + METAL_END, drain_top)
-        else:
-            box(cell, layers.METAL1, column - METAL_END, source_bottom, column + CONT + METAL_END, rows[-1] + CONT + METAL_END)
+        low = source_bottom if net == "s" or tied else rows[0] - METAL_END
+        high = drain_top if net == "d" or tied else rows[-1] + CONT + METAL_END
+        box(cell, layers.METAL1, column - METAL_END, low, column + CONT + METAL_END, high)
+        if net == "d":
+            pads.append(column + CONT // 2)
     metal_left = ACTIV_OVER_CONT - METAL_END
     metal_right = right - metal_left
     source = box(cell, layers.METAL1, metal_left, source_bottom, metal_right, source_top)
     drain = box(cell, layers.METAL1, metal_left, drain_bottom, metal_right, drain_top)
 
-    # gate bar and its contacts, left of the first source strip
-    pad_right = metal_left - GAP
-    cut_right = pad_right - METAL_END
-    cuts = [cut_right - CONT, cut_right - 2 * CONT - CONT_SPACE]
-    bar_left = cuts[-1] - POLY_OVER_CONT
-    box(cell, layers.GATPOLY, bar_left, bar_bottom, gates[-1] + gate, bar_top)
-    for left in cuts:
-        cut(left, bar_bottom + POLY_OVER_CONT)
-    pad = box(cell, layers.METAL1, cuts[-1] - METAL_END, bar_bottom + POLY_OVER_CONT - METAL_END, pad_right,
-              bar_top - POLY_OVER_CONT + METAL_END)
+    # gate bar, joined to the poly of every real finger
+    bar_left = min([real[0]] + [x - PAD // 2 for x in pads])
+    bar_right = max([real[-1] + gate] + [x + PAD // 2 for x in pads])
+    box(cell, layers.GATPOLY, bar_left, bar_bottom, bar_right, bar_top)
+    for x in pads:
+        cut(x - CONT // 2, bar_bottom + POLY_OVER_CONT)
+        box(cell, layers.METAL1, x - PAD // 2, bar_bottom, x + PAD // 2, bar_top)
+        if not tied:
+            via.cut(cell, layers.VIA1, x, bar_middle)
 
-    # body ring
-    inner = db.Box(bar_left, source_bottom, right, drain_top).enlarged(CLEARANCE, CLEARANCE)
-    outer = ring(cell, layers.ACTIV, inner, TIE)
-    ring(cell, layers.METAL1, inner, TIE)
-    for left in contacts(outer.left + ACTIV_OVER_CONT, outer.right - ACTIV_OVER_CONT):
-        cut(left, outer.bottom + ACTIV_OVER_CONT)
-        cut(left, inner.top + ACTIV_OVER_CONT)
-    for bottom in contacts(inner.bottom + CONT_SPACE - ACTIV_OVER_CONT, inner.top - CONT_SPACE + ACTIV_OVER_CONT):
-        cut(outer.left + ACTIV_OVER_CONT, bottom)
-        cut(inner.right + ACTIV_OVER_CONT, bottom)
-    body = db.Box(outer.left, outer.bottom, outer.right, inner.bottom)
+    # each dummy gate to the source strips on both of its sides
+    for index in list(range(left_dummies)) + list(range(total - right_dummies, total)):
+        middle = gates[index] + gate // 10 * 5
+        cut(middle - CONT // 2, bar_bottom + POLY_OVER_CONT)
+        box(cell, layers.METAL1, columns[index] - METAL_END, bar_bottom + POLY_OVER_CONT - METAL_END,
+            columns[index + 1] + CONT + METAL_END, bar_top - POLY_OVER_CONT + METAL_END)
 
-    # implants and wells
-    if kind == "pmos":
+    extent = db.Box(min(0, bar_left), source_bottom, max(right, bar_right), drain_top)
+    terminals = {"d": (layers.METAL1, drain), "s": (layers.METAL1, source)}
+    if not tied:
+        line = box(cell, layers.METAL2, extent.left, bar_bottom, extent.right, bar_top)
+        terminals["g"] = (layers.METAL2, line)
+    if buses and not tied:
+        for name_, bus in (("s", source), ("d", drain)):
+            terminals[name_] = (layers.METAL2, box(cell, layers.METAL2, bus.left, bus.bottom, bus.right, bus.top))
+            via.row(cell, layers.VIA1, bus.left, bus.right, bus.center().y)
+
+    # body ring, its well and the thick oxide
+    if ring:
+        inner = extent.enlarged(CLEARANCE, CLEARANCE)
+        outer = guard_ring(cell, inner, "n" if kind == "pmos" else "p")
+        terminals["b"] = (layers.METAL1, db.Box(outer.left, outer.bottom, outer.right, inner.bottom))
+        if bulk == "source":
+            box(cell, layers.METAL1, metal_left, inner.bottom, metal_right, source_bottom)
+        if kind == "pmos":
+            well = outer.enlarged(NWELL_OVER_ACTIV, NWELL_OVER_ACTIV)
+            box(cell, layers.NWELL, well.left, well.bottom, well.right, well.top)
+        oxide = outer.enlarged(TGO_OVER_ACTIV, TGO_OVER_ACTIV)
+        box(cell, layers.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
+    if kind == "pmos" and implant:
         box(cell, layers.PSD, -PSD_OVER_GATE, -PSD_OVER_GATE, right + PSD_OVER_GATE, width + PSD_OVER_GATE)
-        well = outer.enlarged(NWELL_OVER_ACTIV, NWELL_OVER_ACTIV)
-        box(cell, layers.NWELL, well.left, well.bottom, well.right, well.top)
-    else:
-        ring(cell, layers.PSD, inner.enlarged(-TIE_PSD, -TIE_PSD), TIE + 2 * TIE_PSD)
-    oxide = outer.enlarged(TGO_OVER_ACTIV, TGO_OVER_ACTIV)
-    box(cell, layers.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
 
-    terminals = {
-        "d": (layers.METAL1, drain),
-        "g": (layers.METAL1, pad),
-        "s": (layers.METAL1, source),
-        "b": (layers.METAL1, body),
-    }
     return Primitive(cell, terminals)
 
 
