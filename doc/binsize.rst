@@ -221,7 +221,7 @@ Layout
 
 ``binsize layout alpf [SIZING]`` draws the stage from a sizing file with the project's own primitives in ``binsize/layout`` and writes ``build/gds/alpf.gds`` (``--out`` writes elsewhere), with the top cell ``alpf``. ``make`` draws it from the committed sizing, so the layout and the netlist always come from the same file. ``--areas`` prints the bounding-box area of the stage and of each block beside the block's drawn device area (gate W L, resistor bodies and CL), and the routing as what the blocks' boxes leave of the stage's box. ``python -m binsize.layout.build FOLDER alpf`` draws it from the committed sizing as well.
 
-The followers, the resistors and CL sit side by side in the bottom row, the pair above them and the mirror array on top, which is made about as wide as the wider of the two rows below. Every device of the netlist is drawn with its W, L, finger count and resistor geometry.
+The followers and the resistors sit side by side in the bottom row, the pair above them and the mirror array on top. CL ends either the bottom row or the top row, and the mirror array takes the fewest row pairs that keep it within the stage's width, or one row pair less. Of these four floorplans the one with the smallest box is kept. Every device of the netlist is drawn with its W, L, finger count and resistor geometry.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ The followers, the resistors and CL sit side by side in the bottom row, the pair
    * - ``capacitor``
      - C1 beside the resistors, with ``outp`` on its top plate (TopMetal1) and ``outn`` on its bottom plate (Metal5)
 
-Each resistor is split into stripes no longer than CL's side or 20 um, whichever is longer. The stripe count is chosen so that the stripes divide the length exactly on the 5 nm grid where one of four counts does. Otherwise the stripes are rounded, and the total differs from the sizing by at most 2.5 nm a stripe. Every net is routed as one Metal4 trunk with a Metal3 drop to each of its blocks' Metal2 ports, and nothing is routed over CL. The pins are labelled on their trunks, and the inputs on their Metal2. VSS is the only net that taps the substrate.
+Each resistor is split into stripes no longer than the tallest other block of the bottom row less 3 um for the heads and links, or than 20 um where that is longer. The stripe count is chosen so that the stripes divide the length exactly on the 5 nm grid where one of four counts does. Otherwise the stripes are rounded, and the total differs from the sizing by at most 2.5 nm a stripe. Every net is routed as one Metal4 trunk with a Metal3 drop to each of its blocks' Metal2 ports, and nothing is routed over CL. The pins are labelled on their trunks, and the inputs on their Metal2. VSS is the only net that taps the substrate.
 
 The pair is drawn in two equal halves of a device, so an odd finger count of ``mos.pair`` stops the command with a message that names that rule. A finger width off the 10 nm grid, a size below a kit minimum or a net that cannot be routed stops it too.
 

@@ -94,9 +94,27 @@ def test_capacitor(drawn):
 
 def test_pair_common_centroid(drawn):
     _, layout = drawn
-    first = centroid(gates(layout, "pair_m5"))
-    second = centroid(gates(layout, "pair_m6"))
-    assert abs(first[0] - second[0]) <= 5 and abs(first[1] - second[1]) <= 5
+    pair = next(instance for instance in layout.top_cell().each_inst() if instance.cell.name == "pair")
+    middle = pair.bbox().center()
+    for name in ("pair_m5", "pair_m6"):
+        x, y = centroid(gates(layout, name))
+        assert abs(x - middle.x) <= 5 and abs(y - middle.y) <= 5, name
+
+
+def test_inputs_run_beside_no_other_net(drawn):
+    _, layout = drawn
+    metal = flat(layout, layers.METAL2)
+    others = db.Region()
+    shapes = layout.top_cell().begin_shapes_rec(layout.layer(*layers.METAL2))
+    while not shapes.at_end():
+        if shapes.cell().name not in ("followers", "follower_m1", "follower_m2"):
+            others.insert(shapes.shape().polygon.transformed(shapes.trans()))
+        shapes.next()
+    for text in layout.top_cell().shapes(layout.layer(*layers.LABEL[layers.METAL2])).each():
+        if text.text_string in ("inp", "inn"):
+            wire = metal.merged().interacting(db.Region(db.Box(text.text_pos, text.text_pos).enlarged(1, 1)))
+            assert wire.count() == 1
+            assert (others & wire.sized(2000)).is_empty(), text.text_string
 
 
 def test_pins_labelled(drawn):

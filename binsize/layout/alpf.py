@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import sizing, xschem
 from . import DBU, box, grid, layers, new_layout, save, via
-from .cmim import cmim
+from .cmim import METAL5_OVER_MIM as PLATE, cmim
 from .mos import NWELL_OVER_ACTIV, PSD_OVER_GATE, TGO_OVER_ACTIV, hv_mos
 from .ring import WIDTH as RING, guard_ring, strip
 from .route import Router, RoutingError
@@ -34,12 +34,13 @@ TIE_GAP = 400
 # the follower outputs fp and fn on tracks apart, with the bias lines between them
 TRACK_ORDER = {"fp": 0, "pg": 1, "tail": 2, "fn": 3}
 
-# resistor stripes no longer than this or than CL's side, whichever is longer
+# the longest resistor stripe where the bottom row is lower than this
 STRIPE_UM = 20.0
+# heads and link channels of a resistor group, above and below its stripes
+HEADS_UM = 3.0
 GROUP_GAP = 2000
 
-# cap_cmim connections
-PLATE = 600
+# cap_cmim connections, and the ports that routes land on
 TAB = 1500
 PORT = 600
 
@@ -168,7 +169,7 @@ def spread(counts):
     return [name for _, _, name in sorted(places)]
 
 
-def mirror_block(layout, stage, target):
+def mirror_block(layout, stage, target, fewer=0):
     devices = {device["name"]: device for device in xschem.devices(stage)}
     rows = {"mirror": MIRROR_ROW, "cascode": CASCODE_ROW}
     units = {}
@@ -182,12 +183,13 @@ def mirror_block(layout, stage, target):
                              implant=False, tied=True)
     pitch = max(unit.cell.bbox().width() for unit in units.values()) + STAGGER + UNIT_GAP
 
-    # row pairs of equal columns, the array about as wide as target
+    # row pairs of equal columns, the fewest that keep the array within target, less fewer
     sequences = {role: spread({name: devices[name]["m"] for name in names}) for role, names in rows.items()}
     count = max(len(sequence) for sequence in sequences.values())
     pairs = 1
     while pairs < count and (-(-count // pairs) + 2) * pitch > target:
         pairs += 1
+    pairs = max(1, pairs - fewer)
     columns = -(-count // pairs)
 
     cell = layout.create_cell("mirrors")
@@ -301,9 +303,8 @@ def segments(length_um, stripe_um):
     return first, round(grid(round(total / first)) * DBU, 6)
 
 
-def resistor_block(layout, stage):
+def resistor_block(layout, stage, stripe):
     devices = {device["name"]: device for device in xschem.devices(stage) if device["model"] == "rppd"}
-    stripe = max(STRIPE_UM, stage["cmim"]["pole"]["l_um"])
     cell = layout.create_cell("resistors")
     ports = []
     x = 0
@@ -358,19 +359,39 @@ def capacitor_block(layout, stage):
 # the stage
 
 def draw(stage):
-    """The stage's layout: the blocks in three rows about x = 0, every net routed."""
+    """The stage's layout in whichever floorplan takes the smallest box, every net routed."""
+    drawn = [arrange(stage, raised, fewer) for raised in (False, True) for fewer in (0, 1)]
+    return min(drawn, key=lambda layout: layout.top_cell().bbox().area())
+
+
+def arrange(stage, raised, fewer=0):
+    """The blocks in three rows about x = 0: followers and resistors at the bottom, the pair, the mirror
+    array on top, and CL at the end of the bottom row or, raised, of the top row. fewer takes row pairs
+    from the mirror array, which then grows wider than the rows below it."""
     layout = new_layout()
     top = layout.create_cell("alpf")
     blocks = {
         "pair": pair_block(layout, stage),
         "followers": follower_block(layout, stage),
-        "resistors": resistor_block(layout, stage),
         "capacitor": capacitor_block(layout, stage),
     }
-    row = ("followers", "resistors", "capacitor")
+    if raised:
+        rows = (("followers", "resistors"), ("mirrors", "capacitor"))
+    else:
+        rows = (("followers", "resistors", "capacitor"), ("mirrors",))
+
+    # resistor stripes as long as the bottom row is high, less their heads and links
+    beside = [blocks[name].cell.bbox().height() * DBU for name in rows[0] if name in blocks]
+    blocks["resistors"] = resistor_block(layout, stage, max([STRIPE_UM] + [height - HEADS_UM for height in beside]))
     widths = {name: block.cell.bbox().width() for name, block in blocks.items()}
-    bottom_row = sum(widths[name] for name in row) + (len(row) - 1) * BLOCK_GAP
-    blocks["mirrors"] = mirror_block(layout, stage, max(widths["pair"], bottom_row))
+
+    def width(row):
+        return sum(widths[name] for name in row) + (len(row) - 1) * BLOCK_GAP
+
+    stage_width = max(widths["pair"], width(rows[0]))
+    rest = width(rows[1][1:]) + BLOCK_GAP if len(rows[1]) > 1 else 0
+    blocks["mirrors"] = mirror_block(layout, stage, stage_width - rest, fewer)
+    widths["mirrors"] = blocks["mirrors"].cell.bbox().width()
     ports = []
     placed = {}
     router = Router(top)
@@ -386,15 +407,16 @@ def draw(stage):
             for metal in (layers.METAL3, layers.METAL4):
                 router.block(metal, block.keepout.transformed(trans))
 
-    # followers, resistors and CL side by side under the pair, the mirror array on top
-    left = -bottom_row // 2
-    for name in row:
-        put(name, left + widths[name] // 2, 0)
-        left = placed[name].right + BLOCK_GAP
-    level = max(placed[name].top for name in row) + BLOCK_GAP
-    for name in ("pair", "mirrors"):
-        put(name, 0, level)
-        level = placed[name].top + BLOCK_GAP
+    def put_row(row, bottom):
+        left = -width(row) // 2
+        for name in row:
+            put(name, left + widths[name] // 2, bottom)
+            left = placed[name].right + BLOCK_GAP
+        return max(placed[name].top for name in row) + BLOCK_GAP
+
+    level = put_row(rows[0], 0)
+    put("pair", 0, level)
+    put_row(rows[1], placed["pair"].top + BLOCK_GAP)
 
     nets = {}
     for net, metal, area in ports:

@@ -37,7 +37,7 @@ class Router:
 
     def keep(self, layer, area, net):
         """Count a shape that the cell already holds."""
-        self.shapes[layer].append((area, net))
+        self.shapes[layer].append((area.left, area.bottom, area.right, area.top, net))
 
     def reserve(self, ports, net):
         """Hold the landing of every narrow port for its own net, so that no other net's drop crosses it."""
@@ -48,20 +48,25 @@ class Router:
                 self.keep(layers.METAL3, self.drop(x, y, y), net)
 
     def add(self, layer, area, net):
-        self.shapes[layer].append((area, net))
+        self.keep(layer, area, net)
         box(self.cell, layer, area.left, area.bottom, area.right, area.top)
 
     def free(self, layer, area, net):
         for other in self.blocked[layer]:
             if other.overlaps(area):
                 return False
-        for other, owner in self.shapes[layer]:
-            near = (area.left - SPACE < other.right and other.left < area.right + SPACE
-                    and area.bottom - SPACE < other.top and other.bottom < area.top + SPACE)
-            # a net's own drops may only run in one column, where their vias coincide
-            joins = other.center().x == area.center().x if layer == layers.METAL3 else other.overlaps(area)
-            if near and not (owner == net and joins):
-                return False
+        left, bottom, right, top = area.left, area.bottom, area.right, area.top
+        for other_left, other_bottom, other_right, other_top, owner in self.shapes[layer]:
+            if (left - SPACE < other_right and other_left < right + SPACE
+                    and bottom - SPACE < other_top and other_bottom < top + SPACE):
+                if owner != net:
+                    return False
+                # a net's own drops may only run in one column, where their vias coincide
+                if layer == layers.METAL3:
+                    if other_left + other_right != left + right:
+                        return False
+                elif not (left < other_right and other_left < right and bottom < other_top and other_bottom < top):
+                    return False
         return True
 
     def drop(self, x, port_y, trunk_y):
@@ -87,22 +92,23 @@ class Router:
         heights = sorted(area.center().y for _, area in ports)
         middle = grid(heights[len(heights) // 2])
         target = sum(area.center().x for _, area in ports) // len(ports)
+        choices = [self.columns(area, target) for _, area in ports]
         for shift in range(0, REACH, STEP):
             for trunk_y in ((middle + shift, middle - shift) if shift else (middle,)):
                 drops = []
-                for metal, area in ports:
+                for (metal, area), found in zip(ports, choices):
                     port_y = grid(area.center().y)
-                    for x in self.columns(area, target):
+                    for x in found:
                         wire = self.drop(x, port_y, trunk_y)
-                        apart = all(other == x or abs(other - x) >= WIDTH + SPACE for _, other, _, _ in drops)
+                        apart = all(other == x or abs(other - x) >= WIDTH + SPACE for _, _, other, _, _ in drops)
                         if apart and self.free(layers.METAL3, wire, net):
-                            drops.append((metal, x, port_y, wire))
+                            drops.append((metal, area, x, port_y, wire))
                             break
                     else:
                         break
                 else:
-                    left = min(x for _, x, _, _ in drops) - END
-                    right = max(x for _, x, _, _ in drops) + END
+                    left = min(x for _, _, x, _, _ in drops) - END
+                    right = max(x for _, _, x, _, _ in drops) + END
                     extra = lengthen(right - left)
                     left, right = left - extra, right + extra
                     trunk = db.Box(left, trunk_y - WIDTH // 2, right, trunk_y + WIDTH // 2)
@@ -114,14 +120,14 @@ class Router:
     def commit(self, net, drops, trunk, trunk_y):
         self.add(layers.METAL4, trunk, net)
         self.trunks[net] = trunk
-        for metal, x, port_y, wire in drops:
+        for metal, area, x, port_y, wire in drops:
             self.add(layers.METAL3, wire, net)
             via.cut(self.cell, layers.VIA3, x, trunk_y)
             if metal == layers.METAL2:
                 via.cut(self.cell, layers.VIA2, x, port_y)
             elif metal == layers.METAL4:
-                if not any(area.overlaps(trunk) for area, owner in self.shapes[layers.METAL4]
-                           if owner == net and area.contains(db.Point(x, port_y))):
+                # a trunk that runs over its own port needs no via there
+                if not trunk.overlaps(area):
                     via.cut(self.cell, layers.VIA3, x, port_y)
             else:
                 raise RoutingError(f"a port of net {net} is on a metal that drops do not reach")
