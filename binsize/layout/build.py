@@ -5,6 +5,7 @@ import sys
 
 from . import alpf, cmim, mos, new_layout, rppd, save  # noqa: F401 the primitives register their test cells
 from .registry import BUILDERS
+from .route import RoutingError
 
 STAGES = {"alpf": alpf}
 
@@ -27,7 +28,10 @@ def main(argv=None):
         if name not in BUILDERS and name not in STAGES:
             raise SystemExit(f"no primitive test cell or stage named {name}")
     for name in names or sorted(BUILDERS):
-        print(write(name, folder))
+        try:
+            print(write(name, folder))
+        except (ValueError, RoutingError) as error:
+            raise SystemExit(f"binsize.layout.build: {error}") from None
 
 
 if __name__ == "__main__":
