@@ -1,7 +1,7 @@
 binsize manual
 ==============
 
-binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices, the lookup in its tables, the sizing file and the schematic and layout drawn from it, the stage model and its check against ngspice, and the distortion post-processor of the benches. The tables themselves are described in ``data/gmid/README.md``.
+binsize sizes low-noise amplifiers built from the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). This manual covers the characterisation of the devices, the lookup in its tables, the sizing file and the schematic and layout drawn from it, the stage model and its check against ngspice, and the distortion post-processor and the headroom command of the benches. The tables themselves are described in ``data/gmid/README.md``.
 
 Characterisation
 ----------------
@@ -83,7 +83,7 @@ Commands
    * - ``binsize size alpf``
      - the sizing of the stage by scipy on its model
    * - ``binsize crossings alpf [SIZING]``
-     - the op, ac and noise benches at every crossing of the specification's ranges
+     - the op, headroom, ac and noise benches at every crossing of the specification's ranges
    * - ``binsize benchmark alpf [SIZING]``
      - the time of the stage model at every corner, by the sampled grid and by the accurate lookup, against ngspice
 
@@ -368,9 +368,53 @@ The THD estimate of the model is calibrated against the thd bench, because the f
 Crossings
 ---------
 
-``binsize crossings alpf [SIZING]`` writes the schematic of a sizing and runs the op, ac and noise benches at the 90 crossings of MOS corner (tt, ss, ff, sf, fs), passives (RES and CAP together at bcs or wcs), temperature (-40, 27 and 85 C) and supply (3.0, 3.3 and 3.6 V), one ngspice run per folder under ``--runs`` and ``-j`` runs at once. It then runs the same benches with ``ibias`` at 0.8 uA and 1.2 uA at tt and at the worst crossings of the least gain, the greatest gain and the headroom. Each crossing is judged against the gain rows and the supply current at 3.3 V, as ``signoff/alpf.limits.toml`` states them, the sizer's 0.1 V of headroom (the least VSD less VDSAT of the pair, the tail devices and the follower current sources) and the noise row. A crossing whose run fails, or whose ibias pin settles outside 0 V to its supply, is reported as failed on every row. ``--report`` (``reports/alpf/crossings.md``) gives the worst crossing of each row and every crossing's figures, with the command and the commit. The bias points are judged on headroom only and report gain, noise and current.
+``binsize crossings alpf [SIZING]`` writes the schematic of a sizing and runs the op, headroom, ac and noise benches at the 90 crossings of MOS corner (tt, ss, ff, sf, fs), passives (RES and CAP together at bcs or wcs), temperature (-40, 27 and 85 C) and supply (3.0, 3.3 and 3.6 V), one ngspice run per folder under ``--runs`` and ``-j`` runs at once. It then runs the same benches with ``ibias`` at 0.8 uA and 1.2 uA at tt and at the worst crossings of the least gain, the greatest gain and the headroom. Each crossing is judged against the gain rows and the supply current at 3.3 V, as ``signoff/alpf.limits.toml`` states them, the sizer's 0.1 V of headroom (the least VSD less VDSAT of the pair, the tail devices and the follower current sources) and the noise row. A crossing whose run fails, or whose ibias pin settles outside 0 V to its supply, is reported as failed on every row. ``--report`` (``reports/alpf/crossings.md``) gives the worst crossing of each row and every crossing's figures, with the command and the commit. The bias points are judged on headroom only and report gain, noise and current.
 
 A crossing that misses a row is a finding of the study, printed with the rows it misses and listed in ``signoff/pending``, so it does not change the exit status. A point that gave no figures does, because the study is then incomplete. ``make crossings`` on the committed sizing therefore succeeds while the noise row misses at the hot crossings, and fails where any run fails.
+
+Headroom
+--------
+
+``python -m binsize.headroom`` measures the drops and the headroom of the alpf stage's pair and current sources. It is the headroom bench of ``signoff/alpf.toml``, which signoff runs as a command at every corner, because an extracted netlist holds one instance for each finger under a number that no deck can know beforehand. The command reads the netlist's ``.subckt alpf``, reduces each net of every sg13_hv_pmos instance to its base name (the part before ``__``), and assigns the instance to the device of the schematic with the same nets, with drain and source in either order. An instance with every terminal on one net is a dummy and is not measured. With ``rppd.mirror_source`` in the sizing, the devices of the gate line have their sources on their own nets (``m7_s``), otherwise on ``vdd``.
+
+It writes ``headroom.sp`` into the run folder with the benches' ``stage.inc`` and ``sensor.inc`` and the sizing's ``vin_dc``, includes the netlist and then the corner's header, so that the corner's parameters win over the includes' defaults, runs ``op`` through ``binsize.ngspice`` and prints VDS and VDSAT of every measured finger into ``headroom.out``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least over the fingers of
+   * - ``vsd_tail_source_v``
+     - VSD of M7
+   * - ``vsd_tail_cascode_v``
+     - VSD of M8
+   * - ``pair_headroom_v``
+     - VSD less VDSAT of M5 and M6
+   * - ``tail_headroom_v``
+     - VSD less VDSAT of M7 and M8
+   * - ``follower_source_headroom_v``
+     - VSD less VDSAT of M3, M3C, M4 and M4C
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--netlist``
+     - ``$SIGNOFF_NETLIST``
+     - schematic or extracted netlist with the ``.subckt alpf``
+   * - ``--header``
+     - ``$SIGNOFF_HEADER``
+     - models, temperature, ``vdd`` and the corner's parameters
+   * - ``--dir``
+     - ``$SIGNOFF_DIR``
+     - run folder
+   * - ``--sizing``
+     - ``blocks/alpf/sizing.toml``
+     - sizing that the netlist was written from
+
+The command exits with status 1 and one line, and prints no figure, where the netlist has no ``.subckt alpf``, an instance sits on a net that the stage does not have or on nets of no device, a device has no instance, ngspice fails, or a finger's VDS or VDSAT is missing.
 
 Distortion
 ----------

@@ -49,7 +49,7 @@ Findings of the first review
      - The outputs sit at A D/(A_sf gm/ID), well above the planned 0.5 V, and the pair leaves saturation at ff_hot, where the gain falls to 7.26 dB.
      - binding row (gain)
      - The sizer holds every device at VDSAT plus 100 mV plus the output swing at the slow and fast corners and at both ends of the bias range. Tables are made at five process and temperature pairs.
-     - op bench at every corner (exists). It prints the tail drops and the least VSD less VDSAT of the pair, the tail devices and the follower current sources, which own rows with goals hold to at least 0.1 V. On the sized stage the crossings study (``reports/alpf/crossings.md``) finds at least 0.229 V at the 90 crossings, and at least 0.188 V at 0.8 and 1.2 uA.
+     - headroom bench at every corner (exists). It prints the tail drops and the least VSD less VDSAT of the pair, the tail devices and the follower current sources, which own rows with goals hold to at least 0.1 V. On the sized stage the crossings study (``reports/alpf/crossings.md``) finds at least 0.229 V at the 90 crossings, and at least 0.188 V at 0.8 and 1.2 uA.
    * - 8
      - With ibias at 1.2 uA every branch scales, so the supply-current row fails at that crossing by construction.
      - crossings, release
@@ -87,7 +87,7 @@ Cases of the second review
      - Two stacked diodes in the reference branch set the cascode gates so low that the tail cascode has almost no drop. On the first-cut stage with that bias (``tests/cases/two_diode_bias.patch`` applied, ``signoff run signoff/alpf.toml --only spec,goals`` at commit 118881a), the tail cascode keeps 12 mV at tt, 4.1 mV at ss_cold and under 0.1 V at five of the six corners. The tail mirror device then takes the whole drop (1.1 V to 2.0 V), and the supply current stays at 17.0 uA at every corner of the same run, so the tail current holds. The psrr bench on the same patched copy (commit 4454b3c) gives 62.2 dB at ss_cold and 66.2 dB at tt, against 78.6 dB and 78.8 dB with the low-voltage cascode. Since the stage is written from its sizing file, the patch changes the writer and the sizing, and gives the same 4.1 mV and 62.2 dB.
      - binding rows (PSRR, headroom)
      - A low-voltage cascode in the reference branch. The reference device's gate sits on its cascode's drain, and an rppd of 300 kohm sets the cascode gates 0.3 V lower, so the mirror devices keep about 0.45 V.
-     - The op bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by the patch, the same run fails the cascode goal at 4.1 mV (ss_cold). ``test_two_diode_bias_patch_starves_the_tail_cascode`` applies the patch to a copy and holds the tail cascode under 50 mV at tt.
+     - The headroom bench prints the drops across the tail source and its cascode at every corner, and own rows with goals in the sign-off configuration hold them to at least 0.4 V and 0.25 V. With the stacked diodes restored by the patch, the same run fails the cascode goal at 4.1 mV (ss_cold). ``test_two_diode_bias_patch_starves_the_tail_cascode`` applies the patch to a copy and holds the tail cascode under 50 mV at tt.
    * - 13
      - Noise current at the follower source referred without the capacitive factor. A current injected there moves the source like the follower's own noise, so from the sensor it counts the same factor, 2.57 in power for the first cut. Without it the first cut's current sources are booked 2.6 times too low, and by the model's own figures the total is then only 3.8% low in rms (6.05 against 6.29 uVrms), so a 10% check passes.
      - binding row (noise), prediction check
@@ -194,7 +194,7 @@ Cases found with the model
    * - 25
      - Device drops taken from node voltages. With an rppd in the source of every device of the gate line, v(vdd) - v(n7) holds the resistor's drop as well as the tail device's, so the op bench gave the tail device 0.23 V more VSD and headroom than it had on the first sized stage.
      - margin (headroom rows and goals)
-     - The op bench takes every drop and headroom from the device's own VDS and VDSAT.
+     - The headroom bench takes every drop and headroom from each finger's own VDS and VDSAT.
      - ``test_tail_drop_is_the_device_drop``, with and without the gate-line resistors.
    * - 26
      - The architecture's THD estimate, x^2/(12 D^3) with x from the pair's gm/ID, assumes an exponential device. Against the thd bench on the first cut with its pair changed (``binsize.size.measure_thd`` at commit 3db9ab1), it misses by -3.8 dB (50/2 um) to -0.4 dB (800/2 um) at ff_hot_low and by -4.6 to -0.8 dB at ss_cold, so a calibration made on one pair is wrong on the next. The first sizing ran into this: its calibration moved from -1.68 to -0.01 to -0.95 dB in three rounds as the optimiser moved the pair.

@@ -1,13 +1,12 @@
 import math
 import re
-import shutil
 import tomllib
 
 import numpy as np
 import pytest
 
 from binsize import ngspice, thd
-from tests.test_benches import CASES, ROOT, bench_copy, stage_path, without_headroom
+from tests.test_benches import ROOT, bench_copy, stage_path
 
 
 @pytest.fixture
@@ -61,34 +60,6 @@ def test_noise_total_against_trapezoidal_integration(tmp_path, first_cut_copy):
     assert values["vn_1k_nv"] == pytest.approx(np.interp(1e3, frequency, density) * 1e9, rel=0.01)
 
 
-def headroom_figures(first_cut_copy, folder, difference):
-    deck = first_cut_copy(folder, "op")
-    shutil.copy(CASES / "headroom_devices.sp", deck.parent)
-    sensor = deck.parent / "sensor.inc"
-    sensor.write_text(sensor.read_text().replace("rbp inp cm 1T", f"rbp inp cmp 1T\nvdp cmp cm dc {difference}"))
-    bench = ngspice.run(deck, ["pair_headroom_v", "tail_headroom_v", "follower_source_headroom_v"])
-    device = ngspice.run(deck.parent / "headroom_devices.sp", ["m3_v", "m3c_v", "m4_v", "m4c_v", "m5_v", "m6_v", "m7_v", "m8_v"])
-    return bench, device
-
-
-# a dc difference at the pins unbalances the pair and the follower current sources, so the least
-# device moves from one side to the other
-def test_headroom_is_least_of_its_devices_in_both_orders(tmp_path, first_cut_copy):
-    sides = []
-    for difference in ("20m", "-20m"):
-        folder = tmp_path / difference
-        folder.mkdir()
-        bench, device = headroom_figures(first_cut_copy, folder, difference)
-        assert abs(device["m5_v"] - device["m6_v"]) > 0.05
-        assert bench["pair_headroom_v"] == pytest.approx(min(device["m5_v"], device["m6_v"]), abs=1e-6)
-        assert bench["tail_headroom_v"] == pytest.approx(min(device["m7_v"], device["m8_v"]), abs=1e-6)
-        sources = [device[name] for name in ("m3_v", "m3c_v", "m4_v", "m4c_v")]
-        assert bench["follower_source_headroom_v"] == pytest.approx(min(sources), abs=1e-6)
-        sides.append((device["m5_v"] < device["m6_v"], sources.index(min(sources))))
-    assert sides[0][0] != sides[1][0]
-    assert sides[0][1] != sides[1][1]
-
-
 def thd_figures(deck):
     ngspice.execute(deck)
     return thd.thd(*thd.read(deck.parent / "thd.dat"), 1e3, 1e-3, 3e-3, 4096)
@@ -116,12 +87,12 @@ def test_thd_against_ngspice_fourier(tmp_path, first_cut_copy):
 def bias_goal():
     config = tomllib.loads((ROOT / "signoff" / "alpf.toml").read_text())
     row = next(spec for spec in config["spec"] if spec["figure"] == "op.ibias_v")
-    goal = next(goal for goal in config["goal"] if goal["figure"] == f"spec.{row['name']}.schematic")
+    goal = next(goal for goal in config["goal"] if goal["figure"] == f"spec.{row['name']}")
     return goal["min"], goal["max"]
 
 
 @pytest.mark.parametrize("stand_in, holds", [("resistor_stage.spice", True), ("false_bias_stage.spice", False)])
 def test_bias_goal_catches_a_false_operating_point(tmp_path, stand_in, holds):
     low, high = bias_goal()
-    values = ngspice.run(without_headroom(bench_copy(tmp_path, "op", stand_in)), ["ibias_v"])
+    values = ngspice.run(bench_copy(tmp_path, "op", stand_in), ["ibias_v"])
     assert (low <= values["ibias_v"] <= high) is holds

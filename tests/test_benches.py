@@ -27,15 +27,6 @@ def bench_copy(tmp_path, bench, stand_in):
     return folder / f"{bench}.sp"
 
 
-def without_headroom(deck):
-    """The op bench less its drop and headroom lines, for stand-ins that have no devices."""
-    lines = deck.read_text().splitlines(keepends=True)
-    start = next(k for k, line in enumerate(lines) if line.startswith("* drops and headroom"))
-    end = next(k for k, line in enumerate(lines) if "follower_source_headroom_v" in line and line.startswith("print"))
-    deck.write_text("".join(lines[:start] + lines[end + 1:]))
-    return deck
-
-
 def parallel(*impedances):
     return 1 / sum(1 / z for z in impedances)
 
@@ -103,20 +94,14 @@ def test_hand_cases_differ_in_both_orders():
 
 
 def test_idd_on_resistor_load(tmp_path):
-    values = ngspice.run(without_headroom(bench_copy(tmp_path, "op", "resistor_stage.spice")), ["idd_ua"])
+    values = ngspice.run(bench_copy(tmp_path, "op", "resistor_stage.spice"), ["idd_ua"])
     assert values["idd_ua"] == pytest.approx(3.3 / 330e3 * 1e6 + 1.0, rel=0.01)
 
 
 def test_missing_figure_fails(tmp_path):
-    deck = without_headroom(bench_copy(tmp_path, "op", "resistor_stage.spice"))
+    deck = bench_copy(tmp_path, "op", "resistor_stage.spice")
     with pytest.raises(ngspice.SimulationError, match="no figure gain_1k_db"):
         ngspice.run(deck, ["gain_1k_db"])
-
-
-def test_stage_without_tail_nodes_fails(tmp_path):
-    deck = bench_copy(tmp_path, "op", "divider_stage.spice")
-    with pytest.raises(ngspice.SimulationError, match="op.sp"):
-        ngspice.run(deck, ["idd_ua"])
 
 
 def test_garbled_deck_fails(tmp_path):

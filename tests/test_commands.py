@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from binsize import characterise, crossings, files, ngspice, size, sizing, verify, xschem
+from binsize import characterise, crossings, files, headroom, ngspice, size, sizing, verify, xschem
 from tests.test_benches import CASES, ROOT
 
 FIRST_CUT = CASES / "first_cut.toml"
@@ -44,6 +44,7 @@ def test_crossings_with_every_point_run_exit_zero(monkeypatch, tmp_path):
     values = {"idd_ua": 19.5, "ibias_v": 1.9, "pair_headroom_v": 0.5, "tail_headroom_v": 0.2,
               "follower_source_headroom_v": 0.3, "gain_min_db": 9.0, "gain_max_db": 11.0, "vn_uvrms": 6.2}
     monkeypatch.setattr(ngspice, "run", lambda deck, figures=(), kit=ngspice.KIT: values)
+    monkeypatch.setattr(headroom, "measure", lambda netlist, corner, folder, stage: values)
     crossings.main(["alpf", str(FIRST_CUT), "-j", "2", "--runs", str(tmp_path / "runs"),
                     "--report", str(tmp_path / "crossings.md")])
     assert "| noise | at most 6 |" in (tmp_path / "crossings.md").read_text()

@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from binsize import ngspice, sizing, xschem
+from binsize import headroom, ngspice, sizing, xschem
 from tests.test_benches import ROOT, bench_copy
 
 SIZING = ROOT / "tests" / "cases" / "first_cut.toml"
@@ -49,6 +49,12 @@ def instances(text):
         assert words[0] not in found, words[0]
         found[words[0]] = (" ".join(plain[:-1]), plain[-1], parameters)
     return found
+
+
+def corner(tmp_path):
+    path = tmp_path / "corner.inc"
+    path.write_text(headroom.header("tt", "typ", "typ", 3.3, 27))
+    return path
 
 
 def write(tmp_path, source=SIZING):
@@ -210,7 +216,7 @@ def test_make_fails_with_failing_xschem(tmp_path):
 # design review case 12: the two-diode bias of the first plan leaves the tail cascode no drop
 def test_two_diode_bias_patch_starves_the_tail_cascode(tmp_path):
     copy = tmp_path / "copy"
-    for path in ("binsize", "tests/cases/first_cut.toml"):
+    for path in ("binsize", "blocks/alpf/benches", "tests/cases/first_cut.toml"):
         (copy / path).parent.mkdir(parents=True, exist_ok=True)
         (shutil.copytree if (ROOT / path).is_dir() else shutil.copy)(ROOT / path, copy / path)
     patch = ROOT / "tests" / "cases" / "two_diode_bias.patch"
@@ -221,9 +227,11 @@ def test_two_diode_bias_patch_starves_the_tail_cascode(tmp_path):
                     "--include", str(out / "sizing.inc"), "--netlist", str(out / "alpf.spice")],
                    cwd=copy, check=True, capture_output=True, env=dict(os.environ, PYTHONPATH=str(copy)))
     assert "XMRC ibias ibias pg vdd" in (out / "alpf.spice").read_text()
-    deck = bench_copy(tmp_path / "run", "op", out / "alpf.spice")
-    values = ngspice.run(deck, ["vsd_tail_cascode_v"])
-    assert values["vsd_tail_cascode_v"] < 0.05
+    done = subprocess.run([sys.executable, "-m", "binsize.headroom", "--netlist", str(out / "alpf.spice"),
+                           "--header", str(corner(tmp_path)), "--dir", str(tmp_path / "run"),
+                           "--sizing", str(copy / "tests" / "cases" / "first_cut.toml")],
+                          cwd=copy, check=True, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert ngspice.parse(done.stdout)["vsd_tail_cascode_v"] < 0.05
 
 
 def test_subckt_pins_in_the_order_of_the_symbol(tmp_path):
@@ -242,10 +250,12 @@ def test_subckt_pins_in_the_order_of_the_symbol(tmp_path):
 def test_tail_drop_is_the_device_drop(tmp_path, mirror, source_node):
     path = edited(tmp_path, "[cmim.pole]", MIRROR_SOURCE + "[cmim.pole]") if mirror else SIZING
     write(tmp_path, path)
-    deck = bench_copy(tmp_path / "run", "op", tmp_path / "out" / "alpf.spice")
-    shutil.copy(tmp_path / "out" / "sizing.inc", deck.parent)
+    netlist, stage = tmp_path / "out" / "alpf.spice", sizing.load(path)
+    fingers = headroom.classify(headroom.instances(netlist.read_text()), headroom.devices(stage))
+    deck, measured = headroom.deck(tmp_path / "run", netlist, corner(tmp_path), stage, fingers)
     deck.write_text(deck.read_text().replace(".endc", f"let node_drop = v({source_node}) - v(xdut.n7)\n"
                                              "let supply_drop = v(vdd) - v(xdut.n7)\nprint node_drop supply_drop\n.endc"))
-    values = ngspice.run(deck, ["vsd_tail_source_v", "node_drop", "supply_drop", "tail_headroom_v"])
-    assert values["vsd_tail_source_v"] == pytest.approx(values["node_drop"], abs=1e-6)
+    values = ngspice.run(deck, ["node_drop", "supply_drop"])
+    found = headroom.figures(headroom.reading(values, measured, deck.name), fingers)
+    assert found["vsd_tail_source_v"] == pytest.approx(values["node_drop"], abs=1e-6)
     assert (values["supply_drop"] - values["node_drop"] > 0.1) is mirror
