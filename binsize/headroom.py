@@ -109,7 +109,8 @@ def deck(folder, netlist, corner, stage, fingers):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("stage.inc", "sensor.inc"):
         shutil.copy(BENCHES / name, folder / name)
-    (folder / "sizing.inc").write_text(f".param vin_dc={stage['bias']['vin_dc_v']:g}\n")
+    bias = stage["bias"]
+    (folder / "sizing.inc").write_text(f".param vin_dc={bias['vin_dc_v']:g} ibias_dc={bias['ibias_ua']:g}u\n")
 
     measured = [(instance, device) for device in MEASURED for instance in fingers[device]]
     probes = []

@@ -9,8 +9,9 @@ alpf harmonic distortion at 1 kHz, 100 mVpp differential at the pins
 vinp inp 0 dc {vin_dc} sin({vin_dc} 25m 1k)
 vinn inn 0 dc {vin_dc} sin({vin_dc} -25m 1k)
 
-* tight tolerances and a 0.5 us step cap keep the numerical floor far below the harmonics
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* tight tolerances and a 0.5 us step cap keep the numerical floor far below the harmonics; on the
+* extracted stage 1e-9 V and 1e-15 A held the run near 5 ns for minutes, so 1e-8 V and 1e-14 A
+.option reltol=1e-6 vntol=1e-8 abstol=1e-14
 
 .control
 set num_threads=1
