@@ -14,9 +14,6 @@ ibias ibias 0 dc {ibias_dc}
 .nodeset v(ibias)={vdd-1.8} v(outp)=0.4 v(outn)=0.4
 .option reltol=1e-5 vntol=1e-8
 
-* KLU solves the extracted stage, thousands of RC nodes, about six times faster than Sparse 1.3
-.option klu
-
 * stage and load
 xdut inp inn outp outn ibias vdd 0 alpf
 clp outp 0 1p

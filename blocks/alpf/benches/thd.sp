@@ -13,6 +13,10 @@ vinn inn 0 dc {vin_dc} sin({vin_dc} -25m 1k)
 * extracted stage 1e-9 V and 1e-15 A held the run near 5 ns for minutes, so 1e-8 V and 1e-14 A
 .option reltol=1e-6 vntol=1e-8 abstol=1e-14
 
+* KLU runs the transient of the extracted stage, thousands of RC nodes, about six times faster than
+* Sparse 1.3; ngspice's noise analysis does not run with it, so only this bench takes it
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
