@@ -5,7 +5,7 @@ from binsize import sizing, xschem
 from binsize.layout import alpf, layers
 from tests.test_benches import ROOT
 
-CASES = ["tests/cases/sizing_pair_88.toml", "tests/cases/first_cut.toml"]
+CASES = ["blocks/alpf/sizing.toml", "tests/cases/first_cut.toml"]
 CLASSES = {"pair_": ("pair",), "follower_": ("follower",),
            "mirror_": ("reference", "follower_source", "tail_source"),
            "cascode_": ("reference_cascode", "follower_cascode", "tail_cascode")}
