@@ -239,7 +239,7 @@ Cases of the review of the sized stage
      - Odd pair finger count. The sizing of attempt 2 had 89 fingers, which cannot be split into two equal common-centroid halves, and 88 or 90 fingers change W by 1.1%, outside the 1% size tolerance of LVS.
      - layout (LVS)
      - The sizer rounds the pair to an even finger count, and the sizing check refuses an odd one with the rule's reason.
-     - ``test_pair_rounded_to_an_even_finger_count``; the sizing check's refusal (``tests/test_schematic.py``); the committed sizing of attempt 5 (60 fingers).
+     - ``test_pair_rounded_to_an_even_finger_count``; the sizing check's refusal (``tests/test_schematic.py``); the committed sizing of attempt 5 (60 fingers). The layout generator refuses an odd count too (``test_odd_pair_refused``) and draws both pair devices about the array's centre on the committed sizing and the first cut (``test_pair_common_centroid``); lvs matches the drawn pair with the schematic's.
    * - 32
      - Fault on a row that already fails. signoff judges a row as one item over all corners, and the noise row misses at the hot corners, so quartering the followers cannot turn a passing item into a failing one.
      - sign-off (faults)
@@ -264,4 +264,4 @@ Cases of the review of the sized stage
      - Device-area cap as a proxy for the area row. Per-quarter wells, rings, well spacing and dummies make the pair block about 1.85 times its gate area, so 10000 um2 of devices come to about 20000 to 22000 um2 with routing.
      - stretch row (area) against binding row (noise)
      - The sizer is to hold a layout-area estimate at the area row, with the factor measured on the first stage layout. Until then the 10000 um2 of drawn device area stands.
-     - The sizer's area margin (``test_constraint_just_past_its_bound``). The factor is not measured yet.
+     - The sizer's area margin (``test_constraint_just_past_its_bound``). The factor is measured on the first stage layout, by group, in the area split of ``reports/alpf/extraction.md``; the sizer does not use it yet.
