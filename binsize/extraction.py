@@ -162,7 +162,7 @@ def report(schematic, extracted, bounds, corners, run, inputs, areas, cin=None):
                   f"{unlaid:.4g} pF on the schematic with every MOS at pre_layout=0 (the kit's model then leaves out "
                   f"its estimate of the layout's overlap and fringe capacitance, as in the extracted netlist) and "
                   f"{extracted[('cin', 'tt')][0]:.4g} pF after extraction. The extracted stage adds "
-                  f"{measured * 1e15:.2f} fF to the schematic at pre_layout=0. By hand from the capacitors above, "
+                  f"{measured * 1e15:.2f} fF to the schematic at pre_layout=0. Estimated from the capacitors above, "
                   f"each to ground but the follower source's, which moves with the pin by the follower's gain of "
                   f"{follower_gain:.4f} (the model at tt), and the other input's, which moves against it, the wiring "
                   f"adds " + " and ".join(f"{value * 1e15:.2f} fF at {net}" for net, value in estimate.items())

@@ -251,7 +251,7 @@ Cases of the review of the sized stage
      - ``by_gm_id`` solves VGS at every node it reads at once, and the stage model solves its eight device classes together and reuses each node's solution between passes. The values stay within 1e-4 relative of the old lookup. The sampled grid stays for the sizer, because the accurate lookup remains about seven times slower than it.
      - ``make benchmark`` (``reports/performance.md`` at commit 8e972e0: 0.70 s for the accurate lookup against 3.52 s for ngspice at six corners, 5.0 times less), ``tests/test_reference.py`` against values written by the old lookup.
    * - 34
-     - The plan had ``make`` size the stage, so a change of the model or newer tables would start a search of minutes to hours in CI, and CI would sign off a freshly sized stage.
+     - The architecture's text had ``make`` size the stage, so a change of the model or newer tables would start a search of minutes to hours in CI, and CI would sign off a freshly sized stage.
      - CI time
      - ``make`` and CI never run the sizer. ``make size`` does, and it starts from the factor that the committed calibration file records as its run's start, so that it repeats the run that wrote the committed sizing.
      - The Makefile's ``all`` target; ``make size`` rerun on a clone of the committed tree.

@@ -73,7 +73,7 @@ def test_corner_missing_on_one_netlist_fails():
 
 
 # 18.2 fF to vss, 66.6 fF to the follower source at a gain of 0.999 and 4 aF to the other input
-def test_wiring_estimate_by_hand():
+def test_wiring_estimate_of_known_capacitors():
     inputs = {"inn": {"vss": 18.2e-15, "fn": 66.6e-15, "inp": 0.004e-15, "fp": 0.018e-15}}
     found = extraction.wiring_estimate(inputs, 0.999)
     assert found["inn"] == pytest.approx(18.2e-15 + 0.001 * 66.6e-15 + 2 * 0.004e-15 + 1.999 * 0.018e-15)
