@@ -377,7 +377,7 @@ Headroom
 
 ``python -m binsize.headroom`` measures the drops and the headroom of the alpf stage's pair and current sources. It is the headroom bench of ``signoff/alpf.toml``, which signoff runs as a command at every corner, because an extracted netlist holds one instance for each finger under a number that no deck can know beforehand. The command reads the netlist's ``.subckt alpf``, reduces each net of every sg13_hv_pmos instance to its base name (the part before ``__``), and assigns the instance to the device of the schematic with the same nets, with drain and source in either order. An instance with every terminal on one net is a dummy and is not measured. With ``rppd.mirror_source`` in the sizing, the devices of the gate line have their sources on their own nets (``m7_s``), otherwise on ``vdd``.
 
-It writes ``headroom.sp`` into the run folder with the benches' ``stage.inc`` and ``sensor.inc`` and the sizing's ``vin_dc``, includes the netlist and then the corner's header, so that the corner's parameters win over the includes' defaults, runs ``op`` through ``binsize.ngspice`` and prints VDS and VDSAT of every measured finger into ``headroom.out``.
+It writes ``headroom.sp`` into the run folder with the benches' ``stage.inc`` and ``sensor.inc`` and the sizing's ``vin_dc`` and bias current, includes the netlist and then the corner's header, so that the corner's parameters win over the includes' defaults, runs ``op`` through ``binsize.ngspice`` and prints VDS and VDSAT of every measured finger into ``headroom.out``.
 
 .. list-table::
    :header-rows: 1

@@ -28,4 +28,4 @@ The project needs ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit un
 | `signoff/` | the sign-off configuration, copies of the locked limits, the open list |
 | `doc/` | datasheet, design review, the tool's manual and the device plots |
 | `reports/` | short reports, each naming the run that made its figures |
-| `tests/` | tests, with their inputs in `tests/cases/` |
+| `tests/` | tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
