@@ -122,6 +122,9 @@ def deck(folder, netlist, corner, stage, fingers):
     # the corner comes last, so that its parameters win over the defaults of the includes
     lines = ["alpf headroom of the pair and the current sources", f'.include "{pathlib.Path(netlist).resolve()}"',
              ".include stage.inc", ".include sensor.inc", f'.include "{pathlib.Path(corner).resolve()}"', "",
+             "* the extracted stage met a singular matrix at ss_cold on a node inside Rs, whose side of the",
+             "* stage floats while the tail cascode is off, so the solver starts the tail near its level",
+             ".nodeset v(xdut.tail)={vdd-1.5}", "",
              ".control", "set num_threads=1", "set numdgt=10", "op", *probes, ".endc", ".end"]
     path = folder / "headroom.sp"
     path.write_text("\n".join(lines) + "\n")
