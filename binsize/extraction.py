@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import pathlib
 import re
@@ -133,10 +134,25 @@ def wiring_estimate(inputs, follower_gain):
     return found
 
 
-def report(schematic, extracted, bounds, corners, run, inputs, areas, cin=None):
+def figures(path, names=("alpf.area_um2", "alpf.wiring_fF")):
+    """Named figures of a signoff report.json."""
+    path = pathlib.Path(path)
+    try:
+        found = json.loads(path.read_text())["figures"]
+        return {name: float(found[name]) for name in names}
+    except OSError as error:
+        raise ExtractionError(f"{path}: unreadable ({error.strerror or error})") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ExtractionError(f"{path}: no figure {error} in a signoff report") from None
+
+
+def report(schematic, extracted, bounds, corners, run, inputs, areas, cin=None, totals=None):
     """The markdown report: every row at every corner on both netlists, the input nets' capacitance and the area split."""
-    lines = ["# alpf after extraction", "", run, "",
-             "| Row | Bound | Corner | Schematic | Extracted | Extracted less schematic |", "|---|---|---|---|---|---|"]
+    lines = ["# alpf after extraction", "", run, ""]
+    if totals:
+        lines += [f"The layout's area is {totals['alpf.area_um2']:.0f} um2 (signoff's alpf.area_um2, the bounding box) "
+                  f"and its extracted wiring capacitance {totals['alpf.wiring_fF']:.0f} fF (alpf.wiring_fF).", ""]
+    lines += ["| Row | Bound | Corner | Schematic | Extracted | Extracted less schematic |", "|---|---|---|---|---|---|"]
     for row in ROWS:
         bound, unit = bounds.get(row, ("", ""))
         for corner in corners:
@@ -183,6 +199,7 @@ def main(argv=None):
     parser.add_argument("--extracted", required=True, help="values.csv of a signoff run with the layout")
     parser.add_argument("--schematic", required=True, action="append", help="values.csv of schematic runs")
     parser.add_argument("--netlist", required=True, help="an extracted netlist of that run (cells.spice)")
+    parser.add_argument("--figures", required=True, help="report.json of that run")
     parser.add_argument("--sizing", default="blocks/alpf/sizing.toml")
     parser.add_argument("--run", required=True, help="the sentence that names the runs")
     parser.add_argument("--out", default="reports/alpf/extraction.md")
@@ -207,7 +224,7 @@ def main(argv=None):
         follower_gain = 1 - (prediction.cin_f - m1["cgd"]) / (m1["cgs"] + m1["cgb"])
         unlaid = unlaid_cin(options.sizing, pathlib.Path(options.runs))
         text = report(schematic, extracted, limits(), list(model.corners()), options.run, inputs, areas,
-                      (unlaid, follower_gain))
+                      (unlaid, follower_gain), figures(options.figures))
     except (ExtractionError, files.OutputError, sizing.SizingError, ngspice.SimulationError, verify.VerifyError,
             xschem.XschemError, ValueError) as error:
         raise SystemExit(f"binsize.extraction: {error}") from None

@@ -372,6 +372,11 @@ Crossings
 
 A crossing that misses a row is a finding of the study, printed with the rows it misses and listed in ``signoff/pending``, so it does not change the exit status. A point that gave no figures does, because the study is then incomplete. ``make crossings`` on the committed sizing therefore succeeds while the noise row misses at the hot crossings, and fails where any run fails.
 
+Extraction report
+-----------------
+
+``python -m binsize.extraction`` writes ``reports/alpf/extraction.md`` from a whole ``signoff run signoff/alpf.toml`` with the layout (``--extracted`` its ``spec/values.csv``, ``--figures`` its ``report.json``, ``--netlist`` one of its extracted netlists) and from ``signoff sim signoff/alpf.toml BENCH --schematic`` runs of the same tree (``--schematic`` their ``values.csv``, repeatable). It gives every binding row at every corner on the schematic and after extraction, the capacitance of every extracted capacitor on a piece of ``inp`` and ``inn`` by the net at its other end, and the area of each group of the layout against its drawn device area, which is the factor of a layout-area estimate. It also runs the cin bench at tt on the schematic with every MOS at ``pre_layout=0``, because the kit's hv MOS model otherwise adds its own estimate of the layout's overlap and fringe capacitance, which the extracted netlist leaves out, and sets the change that extraction brings against the wiring capacitance of the input nets, each capacitor taken to ground but those to the follower sources and the other input. A missing or garbled input, or a row that one of the two netlists lacks at a corner, stops it with the file or the row named.
+
 Headroom
 --------
 

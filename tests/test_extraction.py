@@ -78,3 +78,12 @@ def test_wiring_estimate_of_known_capacitors():
     found = extraction.wiring_estimate(inputs, 0.999)
     assert found["inn"] == pytest.approx(18.2e-15 + 0.001 * 66.6e-15 + 2 * 0.004e-15 + 1.999 * 0.018e-15)
     assert extraction.wiring_estimate({"inp": {"fp": 10e-15}}, 0.5)["inp"] == pytest.approx(5e-15)
+
+
+def test_figures_of_a_signoff_report(tmp_path):
+    path = written(tmp_path, "report.json", '{"figures": {"alpf.area_um2": 31911.68, "alpf.wiring_fF": 3166.6}}')
+    assert extraction.figures(path) == {"alpf.area_um2": 31911.68, "alpf.wiring_fF": 3166.6}
+    with pytest.raises(extraction.ExtractionError, match="no figure 'alpf.wiring_fF'"):
+        extraction.figures(written(tmp_path, "cut.json", '{"figures": {"alpf.area_um2": 1.0}}'))
+    with pytest.raises(extraction.ExtractionError, match="no figure"):
+        extraction.figures(written(tmp_path, "garbled.json", '{"figures": '))
