@@ -16,9 +16,8 @@ PENALTY = 100.0
 # starts of one split closer than this in the unit box are one start
 DISTINCT = 0.15
 
-# the epigraph variable is the largest case times SCALE; a step out of range is charged RECOVERY per
-# unit of distance from the run's start; a run that improves its start by less than IMPROVEMENT is the last
-SCALE = 1.0
+# a step out of range is charged RECOVERY per unit of distance from the run's start; a run that
+# improves its start by less than IMPROVEMENT is the last
 RECOVERY = 10.0
 IMPROVEMENT = 1e-3
 
@@ -92,8 +91,7 @@ def sample_chunk(problem, split, block):
 def local(problem, start, maxiter, step, restarts=3):
     """SLSQP from a start on the largest case as an epigraph variable, every case below it and every margin above 0.
 
-    The variables are scaled to the unit box, and the epigraph variable is the largest case times
-    SCALE, so that the solver's first steps stay short. A start that misses a margin is first
+    The variables are scaled to the unit box. A start that misses a margin is first
     carried to the margins by the least squares of its misses. A start out of the problem's range
     is infeasible and left alone, and a step out of range takes the start's figures, worsened by
     its distance from the start, so the solver has a way back. SLSQP runs again from the best
@@ -135,8 +133,8 @@ def local(problem, start, maxiter, step, restarts=3):
         found = point(unit)
         if not found.evaluated:
             distance = RECOVERY * np.linalg.norm(np.clip(unit, 0.0, 1.0) - anchor)
-            return np.concatenate([level - SCALE * (origin.cases + distance), origin.margins - distance])
-        return np.concatenate([level - SCALE * found.cases, found.margins])
+            return np.concatenate([level - (origin.cases + distance), origin.margins - distance])
+        return np.concatenate([level - found.cases, found.margins])
 
     gradient = np.zeros(len(anchor) + 1)
     gradient[-1] = 1.0
@@ -144,7 +142,7 @@ def local(problem, start, maxiter, step, restarts=3):
     for _ in range(restarts):
         origin = best if best is not None else start
         anchor = (origin.values - low) / span
-        solved = optimize.minimize(lambda variables: variables[-1], np.append(anchor, SCALE * origin.objective),
+        solved = optimize.minimize(lambda variables: variables[-1], np.append(anchor, origin.objective),
                                    jac=lambda variables: gradient, method="SLSQP",
                                    bounds=[(0.0, 1.0)] * len(anchor) + [(None, None)],
                                    constraints=[{"type": "ineq", "fun": constraints}],

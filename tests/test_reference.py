@@ -4,6 +4,7 @@ import pytest
 
 from binsize import lookup, sizing
 from binsize.stages import alpf
+from tests.cases.lookup_reference import figure
 from tests.test_benches import CASES, ROOT
 
 # the lookup and the stage model of commit 8423815, which solved VGS node by node with brentq
@@ -14,15 +15,6 @@ RELATIVE = 1e-4
 def point_name(row):
     l, vsb, vds, gm_id = row["at"]
     return f"{row['device']}_{row['corner']}_L{l:.4g}_VSB{vsb:.3g}_VDS{vds:.3g}_gmid{gm_id:.6g}"
-
-
-def figure(prediction, name):
-    group, _, key = name.rpartition(".")
-    if group in ("noise", "density", "nodes"):
-        return {"noise": prediction.noise, "density": prediction.density_1khz, "nodes": prediction.nodes}[group][key]
-    if group:
-        return prediction.devices[group][key]
-    return getattr(prediction, key)
 
 
 @pytest.mark.parametrize("row", REFERENCE["points"], ids=point_name)
