@@ -146,15 +146,17 @@ def figures(path, names=("alpf.area_um2", "alpf.wiring_fF")):
         raise ExtractionError(f"{path}: no figure {error} in a signoff report") from None
 
 
-def report(schematic, extracted, bounds, corners, run, inputs, areas, cin=None, totals=None):
+def report(schematic, extracted, bounds, corners, run, inputs, areas, cin=None, totals=None, rows=ROWS):
     """The markdown report: every row at every corner on both netlists, the input nets' capacitance and the area split."""
     lines = ["# alpf after extraction", "", run, ""]
     if totals:
         lines += [f"The layout's area is {totals['alpf.area_um2']:.0f} um2 (signoff's alpf.area_um2, the bounding box) "
                   f"and its extracted wiring capacitance {totals['alpf.wiring_fF']:.0f} fF (alpf.wiring_fF).", ""]
     lines += ["| Row | Bound | Corner | Schematic | Extracted | Extracted less schematic |", "|---|---|---|---|---|---|"]
-    for row in ROWS:
+    for row in rows:
         bound, unit = bounds.get(row, ("", ""))
+        if not any((row, corner) in extracted or (row, corner) in schematic for corner in corners):
+            raise ExtractionError(f"{row}: no figure at any corner")
         for corner in corners:
             if (row, corner) not in extracted and (row, corner) not in schematic:
                 continue

@@ -109,8 +109,7 @@ def deck(folder, netlist, corner, stage, fingers):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("stage.inc", "sensor.inc"):
         shutil.copy(BENCHES / name, folder / name)
-    bias = stage["bias"]
-    (folder / "sizing.inc").write_text(f".param vin_dc={bias['vin_dc_v']:g} ibias_dc={bias['ibias_ua']:g}u\n")
+    (folder / "sizing.inc").write_text(xschem.parameters(stage))
 
     measured = [(instance, device) for device in MEASURED for instance in fingers[device]]
     probes = []

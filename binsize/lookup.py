@@ -357,6 +357,9 @@ class Table:
             low[active], high[active], vgs[active] = bottom, top, following
             current[active] = level[0] + (following - estimate) * (level[1] - level[0]) / SLOPE_STEP
             active = active[np.abs(following - estimate) > SOLVE_TOLERANCE]
+        if active.size:
+            raise RangeError(f"{self._where()}: VGS did not settle within {SOLVE_TOLERANCE:g} V in {SOLVE_LIMIT} steps "
+                             f"at gm/ID = {wanted[active[0]]:g} S/A")
         if exact.any():
             current[exact] = self._along(("id",), nodes[exact], vgs[exact])[0]
         return vgs, slope, current

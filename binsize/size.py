@@ -313,13 +313,23 @@ def variables_of(stage):
 
 
 def given_start(problem, path):
-    """The committed sizing as a start where it loads, follows the sizer's variables and meets every margin."""
+    """A sizing as a start, and why it is not used where it does not follow the sizer's variables or misses a margin.
+
+    A sizing that cannot be read stops the run.
+    """
+    stage = sizing.load(path)
     try:
-        split, values = variables_of(sizing.load(path))
-    except (sizing.SizingError, KeyError, ValueError):
-        return None
+        split, values = variables_of(stage)
+    except (KeyError, ValueError) as error:
+        return None, f"it does not follow the sizer's variables ({error})"
     found = search.evaluate(problem, split, values)
-    return found if found.feasible else None
+    if not found.evaluated:
+        return None, "the model cannot evaluate it"
+    if not found.feasible:
+        names = list(margins(problem.figures(split, values), problem.calibration_db, 1.0))
+        index = int(np.argmin(found.margins))
+        return None, f"it misses {names[index]} by {-found.margins[index]:.3g}"
+    return found, None
 
 
 def read_calibration(path=CALIBRATION, estimate="series"):
@@ -468,7 +478,10 @@ def main(argv):
         # sizing misses a constraint with its own factor
         for round_index in range(options.rounds):
             problem = Problem(factor, corners, options.estimate)
-            given = [start for start in [given_start(problem, options.start)] if start is not None]
+            start, unused = given_start(problem, options.start)
+            given = [start] if start is not None else []
+            if unused:
+                print(f"alpf: {options.start} is not a start: {unused}", flush=True)
             print(f"alpf: round {round_index + 1}, {len(problem.splits)} splits of the current, "
                   f"{options.samples} samples and {options.starts} starts each, "
                   f"{len(given)} given start{'' if len(given) == 1 else 's'}, {options.jobs} jobs", flush=True)

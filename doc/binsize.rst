@@ -308,7 +308,7 @@ Sizer
 
 ``binsize size alpf`` sizes the stage on the stage model with the tables sampled again on the current density (``lookup.Grid``). Between grid nodes the sampled tables reach further into weak inversion than the accurate lookup, which takes only the gm/ID that every node it reads reaches, so every device's gm/ID is held 1% inside the accurate lookup's range at the point (``Grid.within``), and a sizing found on the sampled tables can be evaluated accurately. The objective is the largest integrated noise over the six corners of the specification, and every constraint is evaluated at every corner.
 
-The follower and tail currents are whole units of 0.5 uA, and the search takes every split of them whose total is the largest that the supply guard allows (2 x follower units + tail units = 37, that is 19.5 uA with the reference, eleven splits within the bounds below). At each split a scrambled Sobol sample of the continuous variables (``--samples`` points, 2048 by default, ``--seed`` 1) is evaluated, and the best distinct points by the largest noise plus 100 per unit of missed margin (``--starts``, 2 by default) start a local search. So does the sizing of ``--start`` (the committed sizing by default) where it meets every constraint. The local search works in the unit box of the variables. A start that misses a margin is first moved by L-BFGS-B to the least squares of its misses. SLSQP then minimises an epigraph variable t under the constraints t - noise >= 0 at every corner and every margin >= 0, with finite differences of 1e-3 of each variable's range, at most ``--iterations`` iterations (60 by default), and runs again from its best feasible point while that improves by 0.1%, three runs at most. A point that the model cannot evaluate (no operating point, a lookup out of range) misses every constraint by more the further it lies from the run's start, so the solver steps back, and a start that the model cannot evaluate is infeasible and left alone. The best feasible point that any run visited wins. The samples and the starts run on ``-j`` processes, one core each, and give the same result on any count of them. Progress lines name the step, the count of model evaluations, the best feasible noise so far and its three least margins.
+The follower and tail currents are whole units of 0.5 uA, and the search takes every split of them whose total is the largest that the supply guard allows (2 x follower units + tail units = 37, that is 19.5 uA with the reference, eleven splits within the bounds below). At each split a scrambled Sobol sample of the continuous variables (``--samples`` points, 2048 by default, ``--seed`` 1) is evaluated, and the best distinct points by the largest noise plus 100 per unit of missed margin (``--starts``, 2 by default) start a local search. So does the sizing of ``--start`` (the committed sizing by default) where it meets every constraint. A start that cannot be read stops the command, and one that is not used is printed with the reason. The local search works in the unit box of the variables. A start that misses a margin is first moved by L-BFGS-B to the least squares of its misses. SLSQP then minimises an epigraph variable t under the constraints t - noise >= 0 at every corner and every margin >= 0, with finite differences of 1e-3 of each variable's range, at most ``--iterations`` iterations (60 by default), and runs again from its best feasible point while that improves by 0.1%, three runs at most. A point that the model cannot evaluate (no operating point, a lookup out of range) misses every constraint by more the further it lies from the run's start, so the solver steps back, and a start that the model cannot evaluate is infeasible and left alone. The best feasible point that any run visited wins. The samples and the starts run on ``-j`` processes, one core each, and give the same result on any count of them. Progress lines name the step, the count of model evaluations, the best feasible noise so far and its three least margins.
 
 .. list-table::
    :header-rows: 1

@@ -62,14 +62,14 @@ def test_garbled_capacitor_fails(tmp_path):
 def test_difference_in_both_orders(before, after, shown):
     text = extraction.report({("gain_min", "tt"): (before, "dB")}, {("gain_min", "tt"): (after, "dB")},
                              {"gain_min": ("at least 8.5", "dB")}, ["tt"], "run", {"inp": {"vss": 1e-14}},
-                             {"stage": {"box_um2": 100.0, "device_um2": 50.0}})
+                             {"stage": {"box_um2": 100.0, "device_um2": 50.0}}, rows=("gain_min",))
     assert f"| gain_min | at least 8.5 dB | tt | {before:.5g} | {after:.5g} | {shown} |" in text
     assert "| inp | all | 10.000 |" in text and "| stage | 100 | 50 | 2.00 |" in text
 
 
 def test_corner_missing_on_one_netlist_fails():
     with pytest.raises(extraction.ExtractionError, match="gain_min at ff_hot: no extracted figure"):
-        extraction.report({("gain_min", "ff_hot"): (9.9, "dB")}, {}, {}, ["ff_hot"], "run", {}, {})
+        extraction.report({("gain_min", "ff_hot"): (9.9, "dB")}, {}, {}, ["ff_hot"], "run", {}, {}, rows=("gain_min",))
 
 
 # 18.2 fF to vss, 66.6 fF to the follower source at a gain of 0.999 and 4 aF to the other input
@@ -87,3 +87,8 @@ def test_figures_of_a_signoff_report(tmp_path):
         extraction.figures(written(tmp_path, "cut.json", '{"figures": {"alpf.area_um2": 1.0}}'))
     with pytest.raises(extraction.ExtractionError, match="no figure"):
         extraction.figures(written(tmp_path, "garbled.json", '{"figures": '))
+
+
+def test_row_without_any_figure_fails():
+    with pytest.raises(extraction.ExtractionError, match="gain_min: no figure at any corner"):
+        extraction.report({}, {}, {}, ["tt"], "run", {}, {})

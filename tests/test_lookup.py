@@ -365,3 +365,10 @@ def test_grid_margin_at_both_ends(end, factor, taken):
     else:
         with pytest.raises(lookup.RangeError, match="less a margin"):
             grid.within(1.2, 0.3, 1.4, gm_id)
+
+
+# Newton's method held by bisection must settle; one step is too few and must not pass as an answer
+def test_unsettled_vgs_fails(made_up, monkeypatch):
+    monkeypatch.setattr(lookup, "SOLVE_LIMIT", 1)
+    with pytest.raises(lookup.RangeError, match="VGS did not settle"):
+        made_up.by_gm_id(12.345, 1.4, 1.0, 0.6)

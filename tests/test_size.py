@@ -270,3 +270,13 @@ def test_start_out_of_the_model_range_is_infeasible_in_the_sizer(sizer_start):
     assert not outside.feasible
     found = search.search(problem, 1, 4, 1, 4, given=[outside, start])
     assert found.best.feasible and found.best.objective <= start.objective
+
+
+def test_start_that_cannot_be_read_stops_and_one_that_misses_says_why(tmp_path):
+    problem = size.Problem(-0.255)
+    path = tmp_path / "sizing.toml"
+    path.write_text("stage = [\n")
+    with pytest.raises(sizing.SizingError, match="not a TOML file"):
+        size.given_start(problem, path)
+    start, unused = size.given_start(problem, ROOT / "tests" / "cases" / "first_cut.toml")
+    assert start is None and unused.startswith("it misses ")
