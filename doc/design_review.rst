@@ -244,7 +244,7 @@ Cases of the review of the sized stage
      - Fault on a row that already fails. signoff judges a row as one item over all corners, and the noise row misses at the hot corners, so quartering the followers cannot turn a passing item into a failing one.
      - sign-off (faults)
      - An own row ``noise_typical`` holds the specification's noise limit at tt alone, and the follower-area fault must fail it.
-     - The row ``noise_typical`` (5.34 uVrms at tt on the schematic of attempt 5). The fault is not planted yet.
+     - The row ``noise_typical`` (5.34 uVrms at tt on the schematic of attempt 5, from the whole signoff run of ``reports/alpf/noise_attempts.md``, attempt 5; 5.24 uVrms after extraction, ``reports/alpf/extraction.md``). The fault is not planted yet.
    * - 33
      - Accurate lookup slower than the simulator. The stage at six corners took 69 s with the accurate lookup and 63 ms with the sampled grid, against 4.1 s for ngspice's op, ac and noise benches on the same sizing. One corner spent 23.7 s in 551 calls of ``by_gm_id``, which solved VGS by a scalar root search at each of 19,860 nodes.
      - performance
@@ -256,7 +256,7 @@ Cases of the review of the sized stage
      - ``make`` and CI never run the sizer. ``make size`` does, and it starts from the factor that the committed calibration file records as its run's start, so that it repeats the run that wrote the committed sizing.
      - The Makefile's ``all`` target; ``make size`` rerun on a clone of the committed tree.
    * - 35
-     - Upper pole bound held only with the benches' 1 pF load. With no load the pole of attempt 2 rose from 318 kHz to 379 kHz at ss_hot_rc_low, and nothing in sign-off held it.
+     - Upper pole bound held only with the benches' 1 pF load. With no load the pole of attempt 2 rose from 318 kHz to 379 kHz at ss_hot_rc_low (its ac bench at commit 8423815, run again with the loads altered to 0), and nothing in sign-off held it.
      - modulator (VCO ripple)
      - The upper bound holds with no output load and the lower bound with the 1 pF load. The ac bench reports both, the model and the sizer hold both, and two own rows hold the band.
      - ``test_pole_with_and_without_the_load`` (the bench on a stand-in against the hand pole), ``test_model_pole_with_and_without_the_load_against_the_ac_bench`` (within 5%, where a load counted twice or left out moves the pole by a fifth or a third), the rows ``pole_loaded`` and ``pole_unloaded``.
