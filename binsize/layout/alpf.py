@@ -22,17 +22,31 @@ BLOCK_GAP = 4000
 RING_CLEARANCE = 600
 INPUT_REACH = 1500
 
-# mirror array: cascode units set off to the right of the mirror units, so that the stubs of both
-# rows into the channel between them never share a column
+# followers: the source bus and the drain bus held off the gate fingers and the gate line (nm), because
+# the inputs' capacitance to them adds to the followers' noise
+FOLLOWER_SOURCE_GAP = 1500
+FOLLOWER_DRAIN_GAP = 1000
+DRAIN_PAD = 2000
+
+# mirror array, in nm: the strap of pg at its left edge, the tracks of the channels between its rows
 UNIT_GAP = 600
-STAGGER = 800
 STUB = 300
 TRACK = 300
 TRACK_PITCH = 520
 CHANNEL_MARGIN = 200
-TIE_GAP = 400
-# the follower outputs fp and fn on tracks apart, with the bias lines between them
-TRACK_ORDER = {"fp": 0, "pg": 1, "tail": 2, "fn": 3}
+STRAP = 400
+STRAP_MARGIN = 400
+SHORTEST_TRACK = 1000
+STUB_SPACE = 300
+JOIN = 300
+JOIN_PITCH = 700
+JOIN_MARGIN = 800
+VIA_END = 100
+# nets that stay inside the array once its tracks are joined
+LOCAL = ("nr", "n3", "n4", "n7")
+WELL_TO_RESISTOR = 1500
+# the rows within 20 um of the ring (LU.a)
+MAX_MIRROR_ROWS = 4
 
 # the longest resistor stripe where the bottom row is lower than this
 STRIPE_UM = 20.0
@@ -44,10 +58,10 @@ GROUP_GAP = 2000
 TAB = 1500
 PORT = 600
 
-MIRROR_ROW = ("MR", "M3", "M4", "M7")
-CASCODE_ROW = ("MRC", "M3C", "M4C", "M8")
-CHANNELS = {"mirror": ("below", "between"), "cascode": ("between", "above")}
-RESISTOR_GROUPS = (("R1", "R2"), ("R3", "R4"), ("R5",), ("RSR",), ("RS3", "RS4"), ("RS7",))
+MIRRORS = ("MR", "M3", "M4", "M7")
+# the reference's cascode at the strap, the tail's between the followers'
+CASCODES = ("MRC", "M3C", "M8", "M4C")
+RESISTOR_GROUPS = (("R1", "R2"), ("R3", "R4"), ("RSR",), ("RS3", "RS4"), ("RS7",))
 GROUPS = ("pair", "followers", "mirrors", "resistors", "capacitor")
 PINS = ("inp", "inn", "outp", "outn", "ibias", "vdd", "vss")
 
@@ -61,6 +75,7 @@ class Block:
     cell: db.Cell
     ports: list  # (net, metal, box) in the block's coordinates
     keepout: db.Box = None  # no routing over it
+    wires: list = dataclasses.field(default_factory=list)  # (net, metal, box) that routes keep clear of
 
 
 def finger(device):
@@ -141,7 +156,13 @@ def follower_block(layout, stage):
     half = WELL_GAP // 2
     for name, side in (("m1", -1), ("m2", 1)):
         follower = hv_mos(layout, "pmos", width, device["l_um"], device["fingers"], name=f"follower_{name}",
-                          bulk="source", buses=True)
+                          bulk="source", buses=("s",), straps="ends", source_gap=FOLLOWER_SOURCE_GAP,
+                          drain_gap=FOLLOWER_DRAIN_GAP)
+        # vss lands on a short Metal2 pad at the inner end of the drain bus, away from the input
+        metal, bus = follower.terminals["d"]
+        pad = box(follower.cell, layers.METAL2, bus.right - DRAIN_PAD, bus.bottom, bus.right, bus.top)
+        via.row(follower.cell, layers.VIA1, pad.left, pad.right, pad.center().y)
+        follower.terminals["d"] = (layers.METAL2, pad)
         bounds = follower.cell.bbox()
         trans = (db.Trans(db.Trans.M90, half + bounds.right, -bounds.bottom) if side > 0
                  else db.Trans(db.Trans.R0, -half - bounds.right, -bounds.bottom))
@@ -159,7 +180,7 @@ def follower_block(layout, stage):
     return Block(cell, ports)
 
 
-# mirror devices and cascodes, one array in one well at vdd
+# mirror devices and cascodes in one well at vdd, and the reference's resistor beside it
 
 def spread(counts):
     """Names repeated by their counts, each spread evenly over the sequence."""
@@ -169,11 +190,32 @@ def spread(counts):
     return [name for _, _, name in sorted(places)]
 
 
-def mirror_block(layout, stage, target, fewer=0):
+def mirror_rows(stage):
+    """The counts of mirror rows that the array may take."""
+    count = sum(device["m"] for device in xschem.devices(stage) if device["name"] in MIRRORS)
+    return list(range(1, min(MAX_MIRROR_ROWS, count) + 1))
+
+
+def even_segments(length_um, stripe_um):
+    """An even stripe count and the stripe length (um) for an rppd whose two ends sit at one side."""
+    total = round(length_um / DBU)
+    first = max(2, math.ceil(length_um / stripe_um - 1e-9))
+    first += first % 2
+    for count in range(first, first + 8, 2):
+        if total % (5 * count) == 0:
+            return count, round(total // count * DBU, 6)
+    return first, round(grid(round(total / first)) * DBU, 6)
+
+
+def mirror_block(layout, stage, rows):
+    """Mirror units spread over rows of equal columns with a dummy at each end, and the cascodes in one
+    row under them, grouped by device. Every unit keeps one direction of current; the rows alternate
+    between turned over and upright so that two rows share each channel of tracks. The mirror gate
+    line pg stays on the rows' gate lines, a strap at the array's left edge and the reference resistor
+    R5 beside it, so no signal net runs along it."""
     devices = {device["name"]: device for device in xschem.devices(stage)}
-    rows = {"mirror": MIRROR_ROW, "cascode": CASCODE_ROW}
     units = {}
-    for role, names in rows.items():
+    for role, names in (("mirror", MIRRORS), ("cascode", CASCODES)):
         for name in names:
             device = devices[name]
             units[name] = hv_mos(layout, "pmos", finger(device), device["l"], device["ng"], name=f"{role}_{name}",
@@ -181,97 +223,164 @@ def mirror_block(layout, stage, target, fewer=0):
         device = devices[names[0]]
         units[role] = hv_mos(layout, "pmos", finger(device), device["l"], 1, name=f"dummy_{role}", ring=False,
                              implant=False, tied=True)
-    pitch = max(unit.cell.bbox().width() for unit in units.values()) + STAGGER + UNIT_GAP
+    pitch = {role: max(units[name].cell.bbox().width() for name in names + (role,)) + UNIT_GAP
+             for role, names in (("mirror", MIRRORS), ("cascode", CASCODES))}
 
-    # row pairs of equal columns, the fewest that keep the array within target, less fewer
-    sequences = {role: spread({name: devices[name]["m"] for name in names}) for role, names in rows.items()}
-    count = max(len(sequence) for sequence in sequences.values())
-    pairs = 1
-    while pairs < count and (-(-count // pairs) + 2) * pitch > target:
-        pairs += 1
-    pairs = max(1, pairs - fewer)
-    columns = -(-count // pairs)
+    # the rows from the bottom: the cascodes, then the mirror units in sequence
+    sequence = spread({name: devices[name]["m"] for name in MIRRORS})
+    columns = -(-len(sequence) // rows)
+    lines = [("cascode", ["cascode"] + [name for name in CASCODES for _ in range(devices[name]["m"])] + ["cascode"])]
+    for row in range(rows):
+        chunk = sequence[row * columns:(row + 1) * columns]
+        lines.append(("mirror", ["mirror"] + chunk + ["mirror"] * (columns + 1 - len(chunk))))
+
+    # a row turned over has its drains below and its sources above
+    def turned(index):
+        return index % 2 == 0
+
+    def nets(index, side):
+        role, names = lines[index]
+        found = set()
+        for name in names:
+            if name in devices:
+                drain, _, source, _ = devices[name]["nets"]
+                found.add(drain if turned(index) == (side == "low") else source)
+        return found
 
     cell = layout.create_cell("mirrors")
+    strap = STRAP_MARGIN + STRAP // 2
+    first = 2 * STRAP_MARGIN + STRAP
+    content = db.Box(0, 0, first, 0)
+    activ = db.Box()
+    placed = []
+    channels = []
+    y = 0
+    for index, (role, names) in enumerate(lines):
+        if index > 0:
+            found = nets(index, "low") | nets(index - 1, "high")
+            channels.append((y, sorted(found)))
+            y += 2 * CHANNEL_MARGIN + max(1, len(found)) * TRACK_PITCH
+        height = 0
+        for column, name in enumerate(names):
+            unit = units[name]
+            bounds = unit.cell.bbox()
+            x = first + column * pitch[role] - bounds.left
+            trans = db.Trans(db.Trans.M0, x, y + bounds.top) if turned(index) else db.Trans(x, y - bounds.bottom)
+            place(cell, unit.cell, trans)
+            content += bounds.transformed(trans)
+            activ += unit.cell.bbox_per_layer(layout.layer(*layers.ACTIV)).transformed(trans)
+            placed.append((index, column, name, unit, trans))
+            height = max(height, bounds.height())
+        y += height
+    top_nets = nets(len(lines) - 1, "high")
+    channels.append((y, sorted(top_nets)))
+    y += 2 * CHANNEL_MARGIN + max(1, len(top_nets)) * TRACK_PITCH
+    content += db.Box(0, 0, first, y)
+
+    def level(channel, net):
+        bottom, found = channels[channel]
+        return bottom + CHANNEL_MARGIN + TRACK_PITCH // 2 + found.index(net) * TRACK_PITCH
+
     ports = []
-    content = db.Box()
-    implants = []
+    wires = []
+    tracks = {}
+    gates = {}
     dummies = []
-    ties = []
-    bottom = 0
-    for pair in range(pairs):
-        slots = {}
-        channels = {"below": [], "between": [], "above": []}
-        for role in rows:
-            chunk = sequences[role][pair * columns:(pair + 1) * columns]
-            slots[role] = [role] + chunk + [role] * (columns - len(chunk) + 1)
-            for name in chunk:
-                drain, _, source, _ = devices[name]["nets"]
-                for channel, net in zip(CHANNELS[role], (source, drain)):
-                    if net not in channels[channel]:
-                        channels[channel].append(net)
-
-        # heights of the channels and the two rows
-        tracks = {}
-        levels = {}
-        y = bottom
-        for part in ("below", "mirror", "between", "cascode", "above"):
-            if part in channels:
-                for index, net in enumerate(sorted(channels[part], key=lambda net: (TRACK_ORDER.get(net, 9), net))):
-                    tracks[(part, net)] = y + CHANNEL_MARGIN + TRACK_PITCH // 2 + index * TRACK_PITCH
-                y += 2 * CHANNEL_MARGIN + max(1, len(channels[part])) * TRACK_PITCH
+    for index, column, name, unit, trans in placed:
+        if name not in devices:
+            dummies.append((column == 0, [unit.terminals[end][1].transformed(trans) for end in "sd"]))
+            continue
+        line = unit.terminals["g"][1].transformed(trans)
+        gates[index] = line if index not in gates else gates[index] + line
+        if index == 0:
+            continue
+        drain, _, source, _ = devices[name]["nets"]
+        for end, net in (("s", source), ("d", drain)):
+            bus = unit.terminals[end][1].transformed(trans)
+            low = (end == "d") == turned(index)
+            # a row's stubs run down from the right end of a bus and up from its left end, so that the
+            # stubs of the two rows at a channel never share a column
+            channel = index - 1 if low else index
+            height = level(channel, net)
+            x = bus.right - STUB // 2 if low else bus.left + STUB // 2
+            if low:
+                box(cell, layers.METAL1, x - STUB // 2, height - TRACK // 2, x + STUB // 2, bus.top)
             else:
-                bounds = units[part].cell.bbox()
-                levels[part] = y - bounds.bottom
-                y += bounds.height()
+                box(cell, layers.METAL1, x - STUB // 2, bus.bottom, x + STUB // 2, height + TRACK // 2)
+            via.cut(cell, layers.VIA1, x, height)
+            tracks.setdefault((channel, net), []).append(x)
 
-        # units, with a Metal1 stub from each bus to its net's track
-        used = set()
-        for role in rows:
-            real = []
-            activ = db.Box()
-            for column, name in enumerate(slots[role]):
-                unit = units[name]
-                bounds = unit.cell.bbox()
-                x = column * pitch if role == "mirror" else (column + 1) * pitch - UNIT_GAP - bounds.right
-                trans = db.Trans(x, levels[role])
-                place(cell, unit.cell, trans)
-                content += bounds.transformed(trans)
-                activ += unit.cell.bbox_per_layer(layout.layer(*layers.ACTIV)).transformed(trans)
-                if name not in devices:
-                    dummies.append((column == 0, [unit.terminals[end][1].transformed(trans) for end in "sd"]))
-                    continue
-                real.append(bounds.transformed(trans))
-                drain, _, source, _ = devices[name]["nets"]
-                for end, net, channel in zip("sd", (source, drain), CHANNELS[role]):
-                    bus = unit.terminals[end][1].transformed(trans)
-                    centre = bus.left + STUB // 2 if role == "mirror" else bus.right - STUB // 2
-                    level = tracks[(channel, net)]
-                    if level < bus.bottom:
-                        box(cell, layers.METAL1, centre - STUB // 2, level - TRACK // 2, centre + STUB // 2, bus.top)
-                    else:
-                        box(cell, layers.METAL1, centre - STUB // 2, bus.bottom, centre + STUB // 2, level + TRACK // 2)
-                    via.cut(cell, layers.VIA1, centre, level)
-                    used.add((net, level))
-            implants.append(activ)
-            if real:
-                gate = units[slots[role][1]].terminals["g"][1].moved(0, levels[role])
-                line = box(cell, layers.METAL2, real[0].left, gate.bottom, real[-1].right, gate.top)
-                ports.append(("pg" if role == "mirror" else "ibias", layers.METAL2, line))
-        # every track runs the whole row, so that a route can reach it anywhere
-        for net, level in sorted(used):
-            line = box(cell, layers.METAL2, 0, level - TRACK // 2, (columns + 2) * pitch - UNIT_GAP,
-                       level + TRACK // 2)
-            ports.append((net, layers.METAL2, line))
-        ties.append(y + TIE_GAP)
-        bottom = y + 2 * TIE_GAP + RING
+    # each cascode group's sources up into the channel over the row, clear of the mirror stubs there
+    taken = [x for (channel, _), found in tracks.items() if channel == 0 for x in found]
+    for name in CASCODES:
+        source = devices[name]["nets"][2]
+        buses = [unit.terminals["s"][1].transformed(trans) for index, _, found, unit, trans in placed
+                 if index == 0 and found == name]
+        for bus in buses:
+            x = grid(bus.center().x)
+            if all(abs(x - other) >= STUB + STUB_SPACE for other in taken):
+                break
+        else:
+            raise RoutingError(f"no free column for the sources of {name} in the mirror array")
+        height = level(0, source)
+        box(cell, layers.METAL1, x - STUB // 2, bus.bottom, x + STUB // 2, height + TRACK // 2)
+        via.cut(cell, layers.VIA1, x, height)
+        tracks.setdefault((0, source), []).append(x)
+        taken.append(x)
 
-    # well ring at vdd with ties between the row pairs, and the dummies joined to it
-    inner = db.Box(content.left - RING_CLEARANCE, -RING_CLEARANCE, content.right + RING_CLEARANCE,
-                   ties[-1] - TIE_GAP + RING_CLEARANCE)
+    # the tracks of a net in several channels joined by a Metal3 strap at the right of the rows, and one
+    # track of each net that leaves the array offered to the router
+    right = content.right
+    joined = sorted({net for (_, net) in tracks})
+    columns_at = {net: right + JOIN_MARGIN + order * JOIN_PITCH for order, net in enumerate(joined)}
+    spans = {}
+    offered = set()
+    for (channel, net), found in sorted(tracks.items()):
+        height = level(channel, net)
+        left, right_end = min(found) - STUB // 2, max(found) + STUB // 2
+        several = sum(1 for (_, other) in tracks if other == net) > 1
+        if several:
+            right_end = columns_at[net] + JOIN // 2 + VIA_END
+            via.cut(cell, layers.VIA2, columns_at[net], height)
+            spans.setdefault(net, []).append(height)
+        extra = max(0, SHORTEST_TRACK - (right_end - left)) // 10 * 5
+        track = box(cell, layers.METAL2, left - extra, height - TRACK // 2, right_end + extra, height + TRACK // 2)
+        if net not in LOCAL and net not in offered:
+            ports.append((net, layers.METAL2, track))
+            offered.add(net)
+    for net, heights in spans.items():
+        x = columns_at[net]
+        wire = box(cell, layers.METAL3, x - JOIN // 2, min(heights) - JOIN // 2, x + JOIN // 2, max(heights) + JOIN // 2)
+        wires.append((net, layers.METAL3, wire))
+    if spans:
+        content += db.Box(right, content.bottom, max(columns_at.values()) + JOIN, content.top)
+
+    # cascode drains and sources joined along each group; the reference's drains are pg
+    pg = []
+    for name in CASCODES:
+        members = [(unit, trans) for index, _, found, unit, trans in placed if index == 0 and found == name]
+        drain, _, source, _ = devices[name]["nets"]
+        for end, net in (("d", drain), ("s", source)):
+            buses = [unit.terminals[end][1].transformed(trans) for unit, trans in members]
+            left = strap - STRAP // 2 if net == "pg" else buses[0].left
+            bar = box(cell, layers.METAL2, left, buses[0].bottom, buses[-1].right, buses[0].top)
+            for bus in buses:
+                via.row(cell, layers.VIA1, bus.left, bus.right, bus.center().y)
+            if net == "pg":
+                pg.append(bar)
+            else:
+                ports.append((net, layers.METAL2, bar))
+    ports.append(("ibias", layers.METAL2, box(cell, layers.METAL2, gates[0].left, gates[0].bottom, gates[0].right,
+                                               gates[0].top)))
+
+    # mirror gate lines out to the strap at the left edge
+    for index in range(1, len(lines)):
+        line = gates[index]
+        pg.append(box(cell, layers.METAL2, strap - STRAP // 2, line.bottom, line.right, line.top))
+
+    # well ring at vdd, the dummies joined to it
+    inner = content.enlarged(RING_CLEARANCE, RING_CLEARANCE)
     outer = guard_ring(cell, inner, "n")
-    for level in ties[:-1]:
-        strip(cell, inner.left, level, inner.right, level + RING, "n", margin=2 * RING)
     for at_left, buses in dummies:
         for bus in buses:
             if at_left:
@@ -281,14 +390,35 @@ def mirror_block(layout, stage, target, fewer=0):
     for side in (db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
                  db.Box(outer.left, inner.top, outer.right, outer.top)):
         ports.append(("vdd", layers.METAL2, rail(cell, side)))
-    for activ in implants:
-        area = activ.enlarged(PSD_OVER_GATE, PSD_OVER_GATE)
-        box(cell, layers.PSD, area.left, area.bottom, area.right, area.top)
+    area = activ.enlarged(PSD_OVER_GATE, PSD_OVER_GATE)
+    box(cell, layers.PSD, area.left, area.bottom, area.right, area.top)
     well = outer.enlarged(NWELL_OVER_ACTIV, NWELL_OVER_ACTIV)
     box(cell, layers.NWELL, well.left, well.bottom, well.right, well.top)
     oxide = outer.enlarged(TGO_OVER_ACTIV, TGO_OVER_ACTIV)
     box(cell, layers.THICKGATEOX, oxide.left, oxide.bottom, oxide.right, oxide.top)
-    return Block(cell, ports)
+
+    # R5 left of the ring, turned so that its pg end faces the strap at the height of the pg bar
+    device = devices["R5"]
+    count, length = even_segments(device["l"], max(STRIPE_UM, (inner.height() - 2 * HEADS_UM * 1000) * DBU))
+    group = rppd_group(layout, device["w"], length, [None] + ["R5"] * count + [None], name="rppd_R5")
+    bounds = group.cell.bbox()
+    _, end = group.terminals["R5.a"]
+    turn = db.Trans(db.Trans.M90, 0, 0)
+    end = end.transformed(turn)
+    shift = db.Trans(grid(well.left - WELL_TO_RESISTOR - bounds.transformed(turn).right),
+                     grid(pg[0].center().y - end.center().y))
+    trans = shift * turn
+    place(cell, group.cell, trans)
+    for key, (metal, found) in group.terminals.items():
+        owner, side = key.split(".")
+        found = found.transformed(trans)
+        if key == "R5.a":
+            box(cell, layers.METAL2, found.left, pg[0].bottom, strap + STRAP // 2, pg[0].top)
+            continue
+        ports.append(("vss" if owner == "vss" else device["nets"][1], metal, found))
+    top = max(bar.top for bar in pg)
+    box(cell, layers.METAL2, strap - STRAP // 2, pg[0].bottom, strap + STRAP // 2, top)
+    return Block(cell, ports, wires=wires)
 
 
 # resistors: stripes in series, the two halves of Rs and of RL interdigitated
@@ -360,14 +490,23 @@ def capacitor_block(layout, stage):
 
 def draw(stage):
     """The stage's layout in whichever floorplan takes the smallest box, every net routed."""
-    drawn = [arrange(stage, raised, fewer) for raised in (False, True) for fewer in (0, 1)]
+    drawn = []
+    failures = []
+    for raised in (False, True):
+        for rows in mirror_rows(stage):
+            try:
+                drawn.append(arrange(stage, raised, rows))
+            except RoutingError as error:
+                failures.append(f"{rows} mirror rows{', CL raised' if raised else ''}: {error}")
+    if not drawn:
+        raise RoutingError("no floorplan could be routed (" + "; ".join(failures) + ")")
     return min(drawn, key=lambda layout: layout.top_cell().bbox().area())
 
 
-def arrange(stage, raised, fewer=0):
+def arrange(stage, raised, rows=2):
     """The blocks in three rows about x = 0: followers and resistors at the bottom, the pair, the mirror
-    array on top, and CL at the end of the bottom row or, raised, of the top row. fewer takes row pairs
-    from the mirror array, which then grows wider than the rows below it."""
+    array on top, and CL at the end of the bottom row or, raised, of the top row. rows is the count of
+    the mirror array's rows of mirror units."""
     layout = new_layout()
     top = layout.create_cell("alpf")
     blocks = {
@@ -375,6 +514,7 @@ def arrange(stage, raised, fewer=0):
         "followers": follower_block(layout, stage),
         "capacitor": capacitor_block(layout, stage),
     }
+    count = rows
     if raised:
         rows = (("followers", "resistors"), ("mirrors", "capacitor"))
     else:
@@ -388,9 +528,7 @@ def arrange(stage, raised, fewer=0):
     def width(row):
         return sum(widths[name] for name in row) + (len(row) - 1) * BLOCK_GAP
 
-    stage_width = max(widths["pair"], width(rows[0]))
-    rest = width(rows[1][1:]) + BLOCK_GAP if len(rows[1]) > 1 else 0
-    blocks["mirrors"] = mirror_block(layout, stage, stage_width - rest, fewer)
+    blocks["mirrors"] = mirror_block(layout, stage, count)
     widths["mirrors"] = blocks["mirrors"].cell.bbox().width()
     ports = []
     placed = {}
@@ -406,6 +544,8 @@ def arrange(stage, raised, fewer=0):
         if block.keepout is not None:
             for metal in (layers.METAL3, layers.METAL4):
                 router.block(metal, block.keepout.transformed(trans))
+        for net, metal, area in block.wires:
+            router.keep(metal, area.transformed(trans), net)
 
     def put_row(row, bottom):
         left = -width(row) // 2
@@ -440,8 +580,8 @@ def arrange(stage, raised, fewer=0):
 def areas(layout, stage):
     """Bounding-box area (um2) of the stage and of each group, and each group's drawn device area (um2).
 
-    Device area is the gates' W L, the resistor bodies and the capacitor. Routing is what the groups'
-    boxes leave of the stage's box.
+    Device area is the gates' W L, the resistor bodies and the capacitor; R5 is drawn with the mirror
+    array. Routing is what the groups' boxes leave of the stage's box.
     """
     top = layout.cell("alpf")
     boxes = {}
@@ -454,6 +594,8 @@ def areas(layout, stage):
         area = part["w"] * part["l"] * part["m"]
         if part["model"] == "cap_cmim":
             device["capacitor"] += area
+        elif part["name"] == "R5":
+            device["mirrors"] += area
         elif part["model"] == "rppd":
             device["resistors"] += area
         elif part["class"] == "pair":

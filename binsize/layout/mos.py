@@ -54,15 +54,26 @@ def strip_nets(fingers, first, dummies):
 
 
 def hv_mos(layout, kind, w, l, fingers, name=None, ring=True, bulk="ring", dummies=(0, 0), first="s",
-           tied=False, implant=True, buses=False):
+           tied=False, implant=True, buses=False, straps="full", source_gap=GAP, drain_gap=GAP):
     """One device of fingers of w x l um, or a dummy with every terminal joined (tied).
 
     ring draws the body ring, the well and the thick oxide around the device; without it the caller
     draws them for an array. bulk="source" joins the ring to the source bus in Metal1. dummies adds
     (left, right) dummy fingers beside source strips, their gates tied to the source. buses adds Metal2
-    over the source and drain buses, which are then the terminals.
+    over the source and drain buses ("s", "d" or both, True for both), which are then the terminals.
+    straps="ends" contacts each source strip only in the row next to the gate bar and each drain strip
+    only in the row next to its bus, so that little Metal1 runs beside the gates. source_gap and
+    drain_gap (nm) set the source bus below the gate bar and the drain bus above the active area.
     """
     width, gate, fingers = check(kind, w, l, fingers, name)
+    if straps not in ("full", "ends"):
+        raise ValueError(f"straps must be full or ends, not {straps!r}")
+    for gap, what in ((source_gap, "source_gap"), (drain_gap, "drain_gap")):
+        if isinstance(gap, bool) or not isinstance(gap, int) or gap < GAP or gap % 5:
+            raise ValueError(f"{what} must be a whole number of nm on the grid, at least {GAP}, not {gap!r}")
+    buses = ("s", "d") if buses is True else tuple(buses or ())
+    if any(terminal not in ("s", "d") for terminal in buses):
+        raise ValueError(f"buses must name s or d, not {buses!r}")
     if bulk not in ("ring", "source"):
         raise ValueError(f"bulk must be ring or source, not {bulk!r}")
     if len(dummies) != 2 or any(isinstance(count, bool) or count not in (0, 1) for count in dummies):
@@ -89,19 +100,22 @@ def hv_mos(layout, kind, w, l, fingers, name=None, ring=True, bulk="ring", dummi
         box(cell, layers.GATPOLY, left, bar_bottom, left + gate, width + GATE_END)
 
     # strips, buses and gate pads under the drain strips
-    source_top = bar_bottom - GAP
+    source_top = bar_bottom - source_gap
     source_bottom = source_top - BUS
-    drain_bottom = width + GAP
+    drain_bottom = width + drain_gap
     drain_top = drain_bottom + BUS
     rows = contacts(ACTIV_OVER_CONT, width - ACTIV_OVER_CONT)
     columns = [ACTIV_OVER_CONT] + [left + gate + CONT_TO_GATE for left in gates[:-1]]
     columns.append(right - ACTIV_OVER_CONT - CONT)
     pads = []
     for column, net in zip(columns, nets):
-        for row in rows:
+        used = rows
+        if straps == "ends" and not tied:
+            used = rows[:1] if net == "s" else rows[-1:]
+        for row in used:
             cut(column, row)
-        low = source_bottom if net == "s" or tied else rows[0] - METAL_END
-        high = drain_top if net == "d" or tied else rows[-1] + CONT + METAL_END
+        low = source_bottom if net == "s" or tied else used[0] - METAL_END
+        high = drain_top if net == "d" or tied else used[-1] + CONT + METAL_END
         box(cell, layers.METAL1, column - METAL_END, low, column + CONT + METAL_END, high)
         if net == "d":
             pads.append(column + CONT // 2)
@@ -132,8 +146,10 @@ def hv_mos(layout, kind, w, l, fingers, name=None, ring=True, bulk="ring", dummi
     if not tied:
         line = box(cell, layers.METAL2, extent.left, bar_bottom, extent.right, bar_top)
         terminals["g"] = (layers.METAL2, line)
-    if buses and not tied:
+    if not tied:
         for name_, bus in (("s", source), ("d", drain)):
+            if name_ not in buses:
+                continue
             terminals[name_] = (layers.METAL2, box(cell, layers.METAL2, bus.left, bus.bottom, bus.right, bus.top))
             via.row(cell, layers.VIA1, bus.left, bus.right, bus.center().y)
 
