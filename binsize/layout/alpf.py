@@ -45,8 +45,9 @@ VIA_END = 100
 # nets that stay inside the array once its tracks are joined
 LOCAL = ("nr", "n3", "n4", "n7")
 WELL_TO_RESISTOR = 1500
-# the rows within 20 um of the ring (LU.a)
+# every unit within 20 um of a well tie (LU.a), with margin
 MAX_MIRROR_ROWS = 4
+LATCH_REACH = 19000
 
 # the longest resistor stripe where the bottom row is lower than this
 STRIPE_UM = 20.0
@@ -380,6 +381,9 @@ def mirror_block(layout, stage, rows):
 
     # well ring at vdd, the dummies joined to it
     inner = content.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    if inner.height() > 2 * LATCH_REACH:
+        raise LayoutError(f"{rows} mirror rows leave units {inner.height() / 2000:g} um from the ring, past the "
+                          f"{LATCH_REACH / 1000:g} um that LU.a allows")
     outer = guard_ring(cell, inner, "n")
     for at_left, buses in dummies:
         for bus in buses:
@@ -415,7 +419,9 @@ def mirror_block(layout, stage, rows):
         if key == "R5.a":
             box(cell, layers.METAL2, found.left, pg[0].bottom, strap + STRAP // 2, pg[0].top)
             continue
-        ports.append(("vss" if owner == "vss" else device["nets"][1], metal, found))
+        # R5's substrate ties reach vss through the substrate, so no vss route crosses the stage to them
+        if owner != "vss":
+            ports.append((device["nets"][1], metal, found))
     top = max(bar.top for bar in pg)
     box(cell, layers.METAL2, strap - STRAP // 2, pg[0].bottom, strap + STRAP // 2, top)
     return Block(cell, ports, wires=wires)
@@ -488,27 +494,28 @@ def capacitor_block(layout, stage):
 
 # the stage
 
-def draw(stage):
-    """The stage's layout in whichever floorplan takes the smallest box, every net routed."""
+def draw(stage, cell="alpf"):
+    """The stage's layout in whichever floorplan takes the smallest box, every net routed, its top cell
+    named cell."""
     drawn = []
     failures = []
     for raised in (False, True):
         for rows in mirror_rows(stage):
             try:
-                drawn.append(arrange(stage, raised, rows))
-            except RoutingError as error:
+                drawn.append(arrange(stage, raised, rows, cell))
+            except (RoutingError, LayoutError) as error:
                 failures.append(f"{rows} mirror rows{', CL raised' if raised else ''}: {error}")
     if not drawn:
         raise RoutingError("no floorplan could be routed (" + "; ".join(failures) + ")")
     return min(drawn, key=lambda layout: layout.top_cell().bbox().area())
 
 
-def arrange(stage, raised, rows=2):
+def arrange(stage, raised, rows=2, cell="alpf"):
     """The blocks in three rows about x = 0: followers and resistors at the bottom, the pair, the mirror
     array on top, and CL at the end of the bottom row or, raised, of the top row. rows is the count of
     the mirror array's rows of mirror units."""
     layout = new_layout()
-    top = layout.create_cell("alpf")
+    top = layout.create_cell(cell)
     blocks = {
         "pair": pair_block(layout, stage),
         "followers": follower_block(layout, stage),
@@ -583,7 +590,7 @@ def areas(layout, stage):
     Device area is the gates' W L, the resistor bodies and the capacitor; R5 is drawn with the mirror
     array. Routing is what the groups' boxes leave of the stage's box.
     """
-    top = layout.cell("alpf")
+    top = layout.top_cell()
     boxes = {}
     for instance in top.each_inst():
         name = instance.cell.name
@@ -611,9 +618,9 @@ def areas(layout, stage):
     return found
 
 
-def write(sizing_path, out):
+def write(sizing_path, out, cell="alpf"):
     stage = sizing.load(sizing_path)
-    return save(draw(stage), out)
+    return save(draw(stage, cell), out)
 
 
 def main(argv):
@@ -622,10 +629,11 @@ def main(argv):
     parser.add_argument("sizing", nargs="?", default=SIZING)
     parser.add_argument("--out", default="build/gds/alpf.gds", help="GDS to write")
     parser.add_argument("--areas", action="store_true", help="print the area of the stage and of each group")
+    parser.add_argument("--cell", type=xschem.cell_name, default="alpf", help="name of the top cell")
     options = parser.parse_args(argv)
     try:
         stage = sizing.load(options.sizing)
-        layout = draw(stage)
+        layout = draw(stage, options.cell)
     except (ValueError, RoutingError) as error:
         raise SystemExit(f"binsize layout: {error}") from None
     print(save(layout, options.out))
