@@ -219,9 +219,11 @@ Schematic
 Layout
 ------
 
-``binsize layout alpf [SIZING]`` draws the stage from a sizing file with the project's own primitives in ``binsize/layout`` and writes ``build/gds/alpf.gds`` (``--out`` writes elsewhere), with the top cell ``alpf``. ``make`` draws it from the committed sizing, so the layout and the netlist always come from the same file. ``--areas`` prints the bounding-box area of the stage and of each block beside the block's drawn device area (gate W L, resistor bodies and CL), and the routing as what the blocks' boxes leave of the stage's box. ``python -m binsize.layout.build FOLDER alpf`` draws it from the committed sizing as well.
+``binsize layout alpf [SIZING]`` draws the stage from a sizing file with the project's own primitives in ``binsize/layout`` and writes ``build/gds/alpf.gds`` (``--out`` writes elsewhere), with the top cell ``alpf`` (``--cell`` names it otherwise). ``make`` draws it from the committed sizing, so the layout and the netlist always come from the same file. ``--areas`` prints the bounding-box area of the stage and of each block beside the block's drawn device area (gate W L, resistor bodies and CL), and the routing as what the blocks' boxes leave of the stage's box. ``python -m binsize.layout.build FOLDER alpf`` draws it from the committed sizing as well.
 
-The followers and the resistors sit side by side in the bottom row, the pair above them and the mirror array on top. CL ends either the bottom row or the top row, and the mirror array takes the fewest row pairs that keep it within the stage's width, or one row pair less. Of these four floorplans the one with the smallest box is kept. Every device of the netlist is drawn with its W, L, finger count and resistor geometry.
+``make`` also draws the first cut's sizing (``tests/cases/first_cut.toml``) as the cell ``alpf_first_cut`` with its netlist (``binsize schematic alpf --cell alpf_first_cut``, whose ``.subckt`` takes that name), and the sign-off configuration holds it to DRC and LVS and extracts it. No bench runs on it. It shows that the generator draws a clean stage from a sizing that the sizer did not make, and the extraction report holds the wiring estimate against its capacitors.
+
+The followers and the resistors sit side by side in the bottom row, the pair above them and the mirror block on top. CL ends either the bottom row or the top row, and the mirror array takes one to four rows of mirror units. Of these eight floorplans, those that route and keep every mirror unit within 19 um of its well ring (LU.a allows 20 um) are drawn, and the one with the smallest box is kept. Every device of the netlist is drawn with its W, L, finger count and resistor geometry.
 
 .. list-table::
    :header-rows: 1
@@ -231,15 +233,15 @@ The followers and the resistors sit side by side in the bottom row, the pair abo
    * - ``pair``
      - M5 and M6 as a 2 x 2 common-centroid array (A B over B A), the lower quarters the upper ones turned by 180 degrees, each quarter half of its device's fingers in its own n-well with an n-type ring joined to the device's source in Metal1, one dummy finger at each end of each row with its gate and diffusion on that source, and one p-type ring at vss around the four wells
    * - ``followers``
-     - M1 and M2 side by side and mirrored, each in its own n-well with its ring on its source; ``inp`` and ``inn`` leave the wells outward on their own Metal2
+     - M1 and M2 side by side and mirrored, each in its own n-well with its ring on its source; ``inp`` and ``inn`` leave the wells outward on their own Metal2. Each source strip is contacted only in the row next to the gate bar and each drain strip only in the row next to the drain bus, the source bus sits 1.5 um below the gate bar and the drain bus 1 um above the active area, and only a 2 um pad of the drain bus carries Metal2. This keeps Metal1 away from the gates, because every femtofarad from an input to its follower's source or to a quiet net adds noise (architecture, "Sizing for the extracted stage").
    * - ``mirrors``
-     - the units of MR, M3, M4 and M7 in one row and those of MRC, M3C, M4C and M8 in the row above, each device's units spread evenly along its row, in row pairs with a dummy at each end of each row that has every terminal at vdd, all in one n-well with its ring and ties at vdd; each unit reaches its nets by Metal1 stubs to Metal2 tracks in the channels between the rows
+     - the units of MR, M3, M4 and M7 spread evenly over rows of equal columns with a dummy at each end of each row, and the units of MRC, M3C, M8 and M4C in one row under them, grouped by device, with a dummy at each end. Every unit keeps one direction of current. The rows alternate between turned over and upright, so that two rows share each channel of Metal2 tracks, which the units reach by Metal1 stubs. The tracks of a net in several channels are joined by a Metal3 strap at the right of the rows. Each cascode group's drains and sources are joined along the group on Metal2, so ``fp``, ``fn`` and ``tail`` leave from the bottom edge without a track in the array. The mirror gate line ``pg`` stays on the rows' gate lines, a Metal2 strap at the left edge and the bar of MRC's drains, and R5 is drawn beside the array with its ``pg`` end on that strap, so no signal net runs along ``pg``. All of it sits in one n-well with its ring at vdd, dummies joined to the ring.
    * - ``resistors``
-     - rppd stripes joined in series on Metal2, R1 with R2 and R3 with R4 interdigitated stripe by stripe, R5 and each mirror source resistor (RS3 with RS4) in groups of their own, a dummy stripe tied to vss at each side of every group
+     - rppd stripes joined in series on Metal2, R1 with R2 and R3 with R4 interdigitated stripe by stripe, each mirror source resistor (RS3 with RS4) in groups of their own, a dummy stripe tied to vss at each side of every group
    * - ``capacitor``
      - C1 beside the resistors, with ``outp`` on its top plate (TopMetal1) and ``outn`` on its bottom plate (Metal5)
 
-Each resistor is split into stripes no longer than the tallest other block of the bottom row less 3 um for the heads and links, or than 20 um where that is longer. The stripe count is chosen so that the stripes divide the length exactly on the 5 nm grid where one of four counts does. Otherwise the stripes are rounded, and the total differs from the sizing by at most 2.5 nm a stripe. Every net is routed as one Metal4 trunk with a Metal3 drop to each of its blocks' Metal2 ports, and nothing is routed over CL. The pins are labelled on their trunks, and the inputs on their Metal2. VSS is the only net that taps the substrate.
+Each resistor is split into stripes no longer than the tallest other block of the bottom row less 3 um for the heads and links, or than 20 um where that is longer. The stripe count is chosen so that the stripes divide the length exactly on the 5 nm grid where one of four counts does. Otherwise the stripes are rounded, and the total differs from the sizing by at most 2.5 nm a stripe. R5 takes an even count of stripes as tall as the mirror array, so that both of its ends sit at its bottom. Every net is routed as one Metal4 trunk with a Metal3 drop to each of its blocks' Metal2 ports, and nothing is routed over CL. The pins are labelled on their trunks, and the inputs on their Metal2. VSS is the only net that taps the substrate. R5's ties reach it through the substrate.
 
 The pair is drawn in two equal halves of a device, so an odd finger count of ``mos.pair`` stops the command with a message that names that rule. A finger width off the 10 nm grid, a size below a kit minimum or a net that cannot be routed stops it too.
 

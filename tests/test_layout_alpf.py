@@ -163,3 +163,23 @@ def test_missing_key_refused(tmp_path):
 
 def test_garbled_sizing_refused(tmp_path):
     assert "not a TOML file" in refused(tmp_path, "[mos.pair\nw_um = ")
+
+
+# mirror array
+
+def test_mirror_units_keep_one_direction_of_current(drawn):
+    _, layout = drawn
+    mirrors = layout.cell("mirrors")
+    units = [instance for instance in mirrors.each_inst()
+             if instance.cell.name.startswith(("mirror_", "cascode_", "dummy_"))]
+    assert len(units) > 10
+    # upright or turned over about x only, so the current runs the same way in every unit
+    assert {instance.trans.angle for instance in units} == {0}
+    assert {instance.trans.is_mirror() for instance in units} == {False, True}
+
+
+def test_mirror_rows_past_latchup_reach_refused():
+    stage = sizing.load(ROOT / "tests/cases/first_cut.toml")
+    with pytest.raises(alpf.LayoutError, match="LU.a"):
+        alpf.mirror_block(db.Layout(), stage, 4)
+    alpf.mirror_block(db.Layout(), stage, 3)

@@ -137,3 +137,55 @@ def test_equal_devices_get_cells_of_their_own():
     first = hv_mos(layout, "pmos", 5, 1, 2)
     second = hv_mos(layout, "pmos", 5, 1, 2)
     assert first.cell.name != second.cell.name
+
+
+# followers: contacts at the strap ends, buses held off the gates
+
+def contacts_on(primitive, terminal):
+    """Contacts under the Metal1 that reaches a terminal's bus."""
+    metal = region(primitive.cell, layers.METAL1).merged()
+    net = metal.interacting(db.Region(primitive.terminals[terminal][1]))
+    active = region(primitive.cell, layers.ACTIV)
+    return region(primitive.cell, layers.CONT) & net & active
+
+
+@pytest.mark.parametrize("fingers", [1, 4, 5])
+def test_strap_ends(fingers):
+    layout = new_layout()
+    primitive = hv_mos(layout, "pmos", 9.84, 0.94, fingers, ring=False, straps="ends")
+    strips = fingers + 1
+    sources, drains = contacts_on(primitive, "s"), contacts_on(primitive, "d")
+    assert sources.count() + drains.count() == strips
+    # sources next to the gate bar, at the bottom of the active area; drains at its top
+    assert len({shape.bbox().bottom for shape in sources.each()}) == 1
+    assert len({shape.bbox().top for shape in drains.each()}) == 1
+    assert max(shape.bbox().top for shape in sources.each()) < 500
+    assert min(shape.bbox().bottom for shape in drains.each()) > 9840 - 500
+
+
+def test_full_straps_contact_the_whole_width():
+    layout = new_layout()
+    primitive = hv_mos(layout, "pmos", 9.84, 0.94, 2, ring=False)
+    assert contacts_on(primitive, "s").count() == 2 * contacts_on(primitive, "d").count() > 4
+
+
+@pytest.mark.parametrize("source_gap, drain_gap", [(300, 300), (1500, 1000)])
+def test_bus_gaps(source_gap, drain_gap):
+    layout = new_layout()
+    primitive = hv_mos(layout, "pmos", 5, 1, 2, source_gap=source_gap, drain_gap=drain_gap)
+    gate = primitive.terminals["g"][1]
+    assert gate.bottom - primitive.terminals["s"][1].top == source_gap
+    assert primitive.terminals["d"][1].bottom - 5000 == drain_gap
+
+
+@pytest.mark.parametrize("options", [{"source_gap": 295}, {"drain_gap": 1002}, {"source_gap": 1500.0},
+                                     {"drain_gap": True}, {"straps": "half"}, {"buses": ("g",)}])
+def test_garbled_follower_options(options):
+    with pytest.raises(ValueError):
+        hv_mos(new_layout(), "pmos", 5, 1, 2, **options)
+
+
+def test_source_bus_alone_on_metal2():
+    layout = new_layout()
+    primitive = hv_mos(layout, "pmos", 5, 1, 2, buses=("s",))
+    assert primitive.terminals["s"][0] == layers.METAL2 and primitive.terminals["d"][0] == layers.METAL1
