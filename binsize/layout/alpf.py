@@ -192,9 +192,9 @@ def spread(counts):
 
 
 def mirror_rows(stage):
-    """The counts of mirror rows that the array may take."""
+    """The counts of mirror rows that the array may take, each row holding at least one unit."""
     count = sum(device["m"] for device in xschem.devices(stage) if device["name"] in MIRRORS)
-    return list(range(1, min(MAX_MIRROR_ROWS, count) + 1))
+    return [rows for rows in range(1, MAX_MIRROR_ROWS + 1) if -(-count // rows) * (rows - 1) < count]
 
 
 def even_segments(length_um, stripe_um):
@@ -507,7 +507,8 @@ def draw(stage, cell="alpf"):
                 failures.append(f"{rows} mirror rows{', CL raised' if raised else ''}: {error}")
     if not drawn:
         raise RoutingError("no floorplan could be routed (" + "; ".join(failures) + ")")
-    return min(drawn, key=lambda layout: layout.top_cell().bbox().area())
+    # of two equal boxes, the smaller mirror array
+    return min(drawn, key=lambda layout: (layout.top_cell().bbox().area(), layout.cell("mirrors").bbox().area()))
 
 
 def arrange(stage, raised, rows=2, cell="alpf"):
@@ -521,21 +522,20 @@ def arrange(stage, raised, rows=2, cell="alpf"):
         "followers": follower_block(layout, stage),
         "capacitor": capacitor_block(layout, stage),
     }
-    count = rows
     if raised:
-        rows = (("followers", "resistors"), ("mirrors", "capacitor"))
+        lines = (("followers", "resistors"), ("mirrors", "capacitor"))
     else:
-        rows = (("followers", "resistors", "capacitor"), ("mirrors",))
+        lines = (("followers", "resistors", "capacitor"), ("mirrors",))
 
     # resistor stripes as long as the bottom row is high, less their heads and links
-    beside = [blocks[name].cell.bbox().height() * DBU for name in rows[0] if name in blocks]
+    beside = [blocks[name].cell.bbox().height() * DBU for name in lines[0] if name in blocks]
     blocks["resistors"] = resistor_block(layout, stage, max([STRIPE_UM] + [height - HEADS_UM for height in beside]))
     widths = {name: block.cell.bbox().width() for name, block in blocks.items()}
 
     def width(row):
         return sum(widths[name] for name in row) + (len(row) - 1) * BLOCK_GAP
 
-    blocks["mirrors"] = mirror_block(layout, stage, count)
+    blocks["mirrors"] = mirror_block(layout, stage, rows)
     widths["mirrors"] = blocks["mirrors"].cell.bbox().width()
     ports = []
     placed = {}
@@ -561,9 +561,9 @@ def arrange(stage, raised, rows=2, cell="alpf"):
             left = placed[name].right + BLOCK_GAP
         return max(placed[name].top for name in row) + BLOCK_GAP
 
-    level = put_row(rows[0], 0)
+    level = put_row(lines[0], 0)
     put("pair", 0, level)
-    put_row(rows[1], placed["pair"].top + BLOCK_GAP)
+    put_row(lines[1], placed["pair"].top + BLOCK_GAP)
 
     nets = {}
     for net, metal, area in ports:
