@@ -515,7 +515,7 @@ def main(argv):
         else:
             raise SizingFailed(f"no sizing met the THD constraint with its own calibration in {options.rounds} rounds")
 
-        # trim RL on the ac bench at the six corners
+        # trim RL on the ac bench at every corner
         def simulate(rl_kohm):
             trial = with_load(stage, rl_kohm)
             gains = [run_stage(trial, runs / "trim", "ac", corner, ["gain_min_db", "gain_max_db"])[1]

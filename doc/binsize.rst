@@ -115,7 +115,7 @@ Commands
      - every timing was taken and the report is written
      - a bench failed or the sizing could not be evaluated; no report is written
 
-The accurate lookup is fast enough for every check of a sizing. ``make benchmark`` (``binsize benchmark alpf``) pins itself and the ngspice runs it starts to one core, times the stage model at the six corners by the sampled grid and by the accurate lookup (the median of five calls after one that fills the caches), and runs the op, ac and noise benches at the six corners on the schematic of the same sizing. It writes ``reports/performance.md`` with the times, the ratios, the command and the commit. The machines are shared, so the ratios of one run are the figures to compare, and no test asserts a time. A failed bench stops the command before any ratio is written.
+The accurate lookup is fast enough for every check of a sizing. ``make benchmark`` (``binsize benchmark alpf``) pins itself and the ngspice runs it starts to one core, times the stage model at the corners of the locked limits by the sampled grid and by the accurate lookup (the median of five calls after one that fills the caches), and runs the op, ac and noise benches at the same corners on the schematic of the same sizing. The limits held six corners when ``reports/performance.md`` was made. It writes ``reports/performance.md`` with the times, the ratios, the command and the commit. The machines are shared, so the ratios of one run are the figures to compare, and no test asserts a time. A failed bench stops the command before any ratio is written.
 
 Sizing file
 -----------
@@ -308,7 +308,7 @@ With no sizing named, it checks the committed sizing and the off-optimum sizings
 Sizer
 -----
 
-``binsize size alpf`` sizes the stage on the stage model with the tables sampled again on the current density (``lookup.Grid``). Between grid nodes the sampled tables reach further into weak inversion than the accurate lookup, which takes only the gm/ID that every node it reads reaches, so every device's gm/ID is held 1% inside the accurate lookup's range at the point (``Grid.within``), and a sizing found on the sampled tables can be evaluated accurately. The objective is the largest integrated noise over the six corners of the specification, and every constraint is evaluated at every corner.
+``binsize size alpf`` sizes the stage on the stage model with the tables sampled again on the current density (``lookup.Grid``). Between grid nodes the sampled tables reach further into weak inversion than the accurate lookup, which takes only the gm/ID that every node it reads reaches, so every device's gm/ID is held 1% inside the accurate lookup's range at the point (``Grid.within``), and a sizing found on the sampled tables can be evaluated accurately. The objective is the largest integrated noise over the corners of the specification's locked limits, and every constraint is evaluated at every corner.
 
 The follower and tail currents are whole units of 0.5 uA, and the search takes every split of them whose total is the largest that the supply guard allows (2 x follower units + tail units = 37, that is 19.5 uA with the reference, eleven splits within the bounds below). At each split a scrambled Sobol sample of the continuous variables (``--samples`` points, 2048 by default, ``--seed`` 1) is evaluated, and the best distinct points by the largest noise plus 100 per unit of missed margin (``--starts``, 2 by default) start a local search. So does the sizing of ``--start`` (the committed sizing by default) where it meets every constraint. A start that cannot be read stops the command, and one that is not used is printed with the reason. The local search works in the unit box of the variables. A start that misses a margin is first moved by L-BFGS-B to the least squares of its misses. SLSQP then minimises an epigraph variable t under the constraints t - noise >= 0 at every corner and every margin >= 0, with finite differences of 1e-3 of each variable's range, at most ``--iterations`` iterations (60 by default), and runs again from its best feasible point while that improves by 0.1%, three runs at most. A point that the model cannot evaluate (no operating point, a lookup out of range) misses every constraint by more the further it lies from the run's start, so the solver steps back, and a start that the model cannot evaluate is infeasible and left alone. The best feasible point that any run visited wins. The samples and the starts run on ``-j`` processes, one core each, and give the same result on any count of them. Progress lines name the step, the count of model evaluations, the best feasible noise so far and its three least margins.
 
@@ -365,7 +365,7 @@ The fingers of every device are at most 10 um wide. The constraints are the spec
 
 The optimiser holds back a small allowance from each margin (0.2 dB of THD, 0.02 dB of gain, 2 mV of headroom and of the tail drop, 1 fF, 50 um2, 5% of the pole), which covers the rounding to the layout grid and the difference of the sampled tables from the accurate lookup. The best point is rounded (finger widths and lengths to 10 nm, the pair to an even finger count, CL to 0.1 um) and every constraint is checked again with the accurate model.
 
-The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The optimisation starts from the factor that the first round of the run that wrote ``blocks/alpf/thd_calibration.toml`` assumed (its ``start_db``, or else its ``factor_db``), so that ``make size`` repeats the run that wrote the committed sizing, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at the six corners until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
+The THD estimate of the model is calibrated against the thd bench, because the factor moves with the pair's size and inversion level. The optimisation starts from the factor that the first round of the run that wrote ``blocks/alpf/thd_calibration.toml`` assumed (its ``start_db``, or else its ``factor_db``), so that ``make size`` repeats the run that wrote the committed sizing, the thd bench then runs at the corner where the estimate is worst on the schematic written from the rounded sizing, and the sizing stands only if it meets every constraint with the factor measured on its own pair. Otherwise the optimisation runs again with that factor, three times at most (``--rounds``). RL is then trimmed on the ac bench at every corner until the midpoint of the least and the greatest gain is within 0.2 dB of 10 dB, three trims at most, and every constraint except the gain centre is checked again with the model. The command writes the sizing file, which names its command, seed, tables and the count of its model evaluations, and the calibration file, and it writes nothing when a constraint is missed, no round meets the THD constraint with its own calibration or the trim fails.
 
 Crossings
 ---------
@@ -377,7 +377,7 @@ A crossing that misses a row is a finding of the study, printed with the rows it
 Extraction report
 -----------------
 
-``python -m binsize.extraction`` writes ``reports/alpf/extraction.md`` from a whole ``signoff run signoff/alpf.toml`` with the layout (``--extracted`` its ``spec/values.csv``, ``--figures`` its ``report.json``, ``--netlist`` one of its extracted netlists) and from ``signoff sim signoff/alpf.toml BENCH --schematic`` runs of the same tree (``--schematic`` their ``values.csv``, repeatable). It gives every binding row at every corner on the schematic and after extraction, the capacitance of every extracted capacitor on a piece of ``inp`` and ``inn`` by the net at its other end, and the area of each group of the layout against its drawn device area, which is the factor of a layout-area estimate. It also runs the cin bench at tt on the schematic with every MOS at ``pre_layout=0``, because the kit's hv MOS model otherwise adds its own estimate of the layout's overlap and fringe capacitance, which the extracted netlist leaves out, and sets the change that extraction brings against the wiring capacitance of the input nets, each capacitor taken to ground but those to the follower sources and the other input. A missing or garbled input, or a row that one of the two netlists lacks at a corner, stops it with the file or the row named.
+``python -m binsize.extraction report`` writes ``reports/alpf/extraction.md`` from a whole ``signoff run signoff/alpf.toml`` with the layout (``--extracted`` its ``spec/values.csv``, ``--figures`` its ``report.json``, ``--netlist`` and ``--first-cut-netlist`` its extracted netlists of ``alpf`` and ``alpf_first_cut``) and from ``signoff sim signoff/alpf.toml BENCH --schematic`` runs of the same tree (``--schematic`` their ``values.csv``, repeatable). It gives every binding row at every corner of the locked limits on the schematic and after extraction. For both cells it lists every extracted capacitor of ``inp``, ``inn``, ``fp``, ``fn``, ``outp``, ``outn``, ``pg``, ``tail`` and ``ibias`` by the net at its other end beside the wiring estimate (``binsize.layout.alpf_wiring``), with the nets that Magic names only by position summed as ``unnamed``. ``binsize.extraction.read_capacitors`` reads that table back. The capacitors of the inputs and of ``pg`` are set beside those of the layout of commit 079377a (``--before``, ``reports/alpf/capacitors_079377a.csv``, written from that layout's extracted netlist by ``python -m binsize.extraction capacitors NETLIST --commit 079377a --out FILE``), and each input's capacitance is weighted by its cost in noise. The report runs the noise bench at ss_hot_rc_low and ss_hot_rc_high on the extracted netlist with the followers' instances set back to ``pre_layout=1``, as a bound on the overlap and fringe capacitance that extraction may miss at the followers, and runs the unedited netlist through the same runner, which must agree with signoff's figure within 0.5% (``--runs`` and ``--jobs`` place and share these runs). It runs the cin bench at tt on the schematic with every MOS at ``pre_layout=0`` and sets the change that extraction brings against the wiring capacitance of the input nets. The area of each group of the layout is set against its drawn device area and against the layout-area estimate (``binsize.layout.alpf_area``), for both sizings. A missing or garbled input, or a row that one of the two netlists lacks at a corner, stops it with the file or the row named.
 
 Headroom
 --------

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv` on first use and installs the project into it with its test and plot extras, writes the stage's xschem schematic and netlist from its sizing file, and draws the primitives and the stage's layout into `build/`. `make test` runs the tests and then `signoff run signoff/alpf.toml`. The gm/ID tables in `data/gmid` are generated files, remade by `make tables` (`binsize characterise`, timed in `reports/characterisation.md`) and not in CI. `make figures` draws the device plots in `doc/figures` from them. The sizing file `blocks/alpf/sizing.toml` is generated too: `make size` sizes the stage again with `binsize size alpf` and writes its schematic, `make verify` compares the model with ngspice (`reports/alpf/prediction.md`), and `make crossings` runs the benches at every crossing of the specification's ranges (`reports/alpf/crossings.md`). None of these runs in CI, though the tests run the comparison of `make verify` on the same sizings without writing its report. The committed sizing was written by the present sizer (attempt 5 of `reports/alpf/noise_attempts.md`), and `make size` repeats that run. `make benchmark` times the stage model against ngspice (`reports/performance.md`).
+`make` creates a Python environment in `.venv` on first use and installs the project into it with its test and plot extras, writes the stage's xschem schematic and netlist from its sizing file, and draws the primitives and the stage's layout into `build/`, with the first cut's sizing drawn and netlisted beside it as the cell `alpf_first_cut`, which sign-off checks and extracts as a second product of the generator. `make test` runs the tests and then `signoff run signoff/alpf.toml`. The gm/ID tables in `data/gmid` are generated files, remade by `make tables` (`binsize characterise`, timed in `reports/characterisation.md`) and not in CI. `make figures` draws the device plots in `doc/figures` from them. The sizing file `blocks/alpf/sizing.toml` is generated too: `make size` sizes the stage again with `binsize size alpf` and writes its schematic, `make verify` compares the model with ngspice (`reports/alpf/prediction.md`), and `make crossings` runs the benches at every crossing of the specification's ranges (`reports/alpf/crossings.md`). None of these runs in CI, though the tests run the comparison of `make verify` on the same sizings without writing its report. The committed sizing was written by the present sizer (attempt 5 of `reports/alpf/noise_attempts.md`), and `make size` repeats that run. `make benchmark` times the stage model against ngspice (`reports/performance.md`).
 
 ## Tools
 
