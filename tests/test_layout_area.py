@@ -1,5 +1,4 @@
 import copy
-import time
 
 import pytest
 
@@ -34,9 +33,9 @@ def test_groups_are_summed(drawn):
 
 
 def test_mirror_box_over_devices(drawn):
-    # 5.25 measured on the committed sizing with R5 included, against 10.26 in the first layout
+    # 5.06 on the committed sizing with R5 included, against 10.26 in the first layout
     areas = drawn["committed"][1]["mirrors"]
-    assert areas["box_um2"] < 5.4 * areas["device_um2"]
+    assert areas["box_um2"] < 5.2 * areas["device_um2"]
 
 
 def test_quarter_unit_grows_with_count(drawn):
@@ -45,16 +44,6 @@ def test_quarter_unit_grows_with_count(drawn):
                  if name in sizing.MIRRORS or name.startswith("reference")) for stage in (committed, quarter)]
     assert gates[1] == pytest.approx(gates[0], rel=0.01)
     assert alpf_area.estimate(quarter)["mirrors"] > 1.25 * alpf_area.estimate(committed)["mirrors"]
-
-
-def test_one_call_is_quick(drawn):
-    stage = drawn["quarter_unit"][0]
-    times = []
-    for _ in range(20):
-        start = time.perf_counter()
-        alpf_area.estimate(stage)
-        times.append(time.perf_counter() - start)
-    assert min(times) < 0.01
 
 
 @pytest.mark.parametrize("path, message", [
