@@ -465,6 +465,11 @@ def area_table(drawn, estimates):
                     raise ExtractionError(f"{cell}: the area estimate gives {value!r} for {name}")
                 guess, over = f"{value:.0f}", f"{value / box['box_um2']:.3f}"
             lines.append(f"| {cell} | {name} | {box['box_um2']:.0f} | {box['device_um2']:.0f} | {ratio} | {guess} | {over} |")
+        placed = estimate.get("floorplan") if isinstance(estimate, dict) else None
+        if not isinstance(placed, (int, float)) or not math.isfinite(placed) or placed <= 0:
+            raise ExtractionError(f"{cell}: the area estimate gives {placed!r} for floorplan")
+        stage = rows["stage"]["box_um2"]
+        lines.append(f"| {cell} | placed groups | {stage:.0f} |  |  | {placed:.0f} | {placed / stage:.3f} |")
     return lines
 
 
@@ -514,7 +519,9 @@ def sections(rows, capacitors, cin, commit, compared, weights, switch, areas):
          ["The box of each group of both layouts against the drawn area of its devices (gates W L, resistor "
           "bodies, the capacitor) and against the layout-area estimate of binsize.layout.alpf_area for the "
           "same sizing. Groups is the sum of the five groups' boxes, and routing is what they leave of the "
-          "stage's box.", "", *areas]),
+          "stage's box. The stage's estimate is the groups' sum times the ratio of the stage's box to its groups "
+          "measured on the committed sizing, and placed groups is the estimate's box of the groups placed as the "
+          "generator places them, set against the stage's box.", "", *areas]),
     ]
 
 

@@ -265,3 +265,53 @@ Cases of the review of the sized stage
      - stretch row (area) against binding row (noise)
      - The sizer is to hold a layout-area estimate at the area row, with the factor measured on the first stage layout. Until then the 10000 um2 of drawn device area stands.
      - The sizer's area margin (``test_constraint_just_past_its_bound``). The factor is measured on the first stage layout, by group, in the area split of ``reports/alpf/extraction.md``; the sizer does not use it yet.
+
+Cases of the review of the extracted stage
+------------------------------------------
+
+The laid-out stage of attempt 5 was reviewed after its first whole sign-off run, with the project's benches run on its extracted netlist and on edited copies of it. The layout was then drawn again with the same sizing, so the figures below that changed come from the layout alone. Unless a line names another run, the extracted figures are those of ``.ci/run`` on a clean clone of commit 9f68bb3, which ``reports/alpf/extraction.md`` reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The worst noise corner was not a sign-off corner. After extraction the old layout gave 6.120 uVrms at ss with wcs passives at 85 C and 3.0 V, while the record named 6.004 uVrms at ss_hot_rc_low, a miss of 0.07% where the real one was 2.0%.
+     - binding row (noise), hides a miss
+     - ss_hot_rc_high (ss, wcs, wcs, 3.0 V, 85 C) is a corner of the locked limits, and every row is judged there after extraction. The model and the sizer read the corners from the limits, so the objective takes it too.
+     - Every ``signoff run``: the relaid stage gives 6.063 uVrms there against 5.947 uVrms at ss_hot_rc_low, and ``alpf:spec:noise`` names that corner. The crossings are not yet run on the extracted netlist.
+   * - 43
+     - The input's capacitance to its own follower source, 66.6 fF on each input, which the cin row does not show because it is bootstrapped, while it raises the follower's capacitive factor. Magic's deck counts each gate's own area (87.4 aF/um2) and edges (44.5 aF/um) as poly over the well, and the well is the follower's source, so about 33 fF of it is the follower's gate area. Most of the rest was Metal1 of the source straps and the buses beside the gates.
+     - binding row (noise)
+     - The follower's source strips are contacted only next to the gate bar and its drain strips only next to their bus, the source bus sits 1.5 um below the gate bar and the drain bus 1 um above the active area, and only a 2 um pad of the drain bus carries Metal2. Each input went from 66.6 to 47.7 fF to its follower's source and from 17.1 to 3.1 fF to vss.
+     - The capacitors of each input by the net at their other end before and after, and the weighted cost of each input, in ``reports/alpf/extraction.md``; ``test_strap_ends`` and ``test_bus_gaps``; the wiring estimate of ``inp`` within 15% of the extraction (``test_estimate_follows_extraction``, 50.78 against 50.72 fF); the noise bench after extraction, 6.120 to 6.063 uVrms at ss_hot_rc_high and 6.004 to 5.947 uVrms at ss_hot_rc_low.
+   * - 44
+     - The extracted noise rests on the kit's ``pre_layout`` switch, which removes the model's own estimate of overlap and fringe capacitance. With ``pre_layout=1`` restored on the follower fingers alone, the old layout gave 6.249 uVrms at ss_hot_rc_low.
+     - evidence (noise)
+     - The extraction report gives the same edit of the extracted netlist as a bound beside the signed-off figure.
+     - The bound of ``reports/alpf/extraction.md``: 6.307 uVrms at ss_hot_rc_high and 6.191 uVrms at ss_hot_rc_low with the 82 follower instances at ``pre_layout=1``, against the signed-off 6.063 and 5.947 uVrms. The same runner on the unedited netlist gives signoff's figures to five digits, and the report is not written where they differ by more than 0.5%.
+   * - 45
+     - The mirror gate line ``pg``, a node near 0.5 Mohm, ran beside the cascode drain tracks of ``fp`` and ``tail`` along the whole mirror array (73 fF to each). The supply gain at tt rose from 2.9e-4 on the schematic to 8.2e-4 extracted, 9 dB of PSRR.
+     - binding row (PSRR), margin kept
+     - ``pg`` keeps to the rows' gate lines, a strap at the array's left edge and the bar of the reference cascode's drains, and R5 sits beside the array with its ``pg`` end on that strap. The cascodes are grouped in one row with their drains joined along each group, so no track of ``fp``, ``fn`` or ``tail`` runs in the array.
+     - The psrr bench after extraction, 72.9 to 74.1 dB at the seven corners against 73.8 to 75.0 dB on the schematic (``signoff sim signoff/alpf.toml psrr --schematic`` on a clone of the same commit). ``pg`` keeps 133 fF to vdd and the rest to the mirror sources and drains, which follow the supply, and under 0.1 fF to any signal net (``reports/alpf/extraction.md``, held under 1 fF by ``test_pg_keeps_off_the_signal_nets``, which the 146 fF of commit 079377a fail). The cascode gate line ``ibias`` keeps 5.0 fF to ``tail`` and 1.5 fF to each of ``fp`` and ``fn``, mostly the tail cascodes' own drain straps beside their gates.
+   * - 46
+     - Mirror array ten times its gates, 8711 um2 for 849 um2 of gates in 3 x 15 cells, the largest group of the 31912 um2 stage, because the cascode rows were spaced at the mirror units' pitch and every track ran the whole row.
+     - stretch row (area)
+     - Mirror rows of equal columns sharing their channels, the cascodes in one row of their own pitch, tracks only as long as their stubs. With R5 drawn in it, the mirror group is 5761 um2 for 1138 um2 of devices, and the stage 29848 um2.
+     - ``test_mirror_box_over_devices`` (under 5.2 times; 5.06 on the committed sizing); the area split of ``reports/alpf/extraction.md``.
+   * - 49
+     - Moving input wiring from the follower's source onto a quiet node costs more than it saves, because a femtofarad to a quiet node also divides the signal against the 2 pF sensor (about 2.45 nVrms against 1.15 nVrms per femtofarad at ss_hot_rc_high). The follower's drain is vss, so a gate contacted on the drain side is no cure.
+     - binding row (noise)
+     - The gate stays contacted between the active area and the source bus, and the layout lowers both kinds of capacitance. The wiring estimate carries both, and each input's capacitance is weighted by its cost.
+     - ``weighted_input`` in ``binsize.layout.alpf_wiring``, checked by hand and with the two weights in both orders (``test_weighted_input_by_hand``, ``test_weighted_input_keeps_weights_apart``); the estimate's weighted cost against the extraction on the committed sizing and the first cut within 15% (``test_weighted_input_follows_extraction``); the weighted cost of each input before, after and estimated in ``reports/alpf/extraction.md`` (118.5 to 62.3 nVrms on ``inp``).
+   * - 50
+     - The area estimate left out routing and scaled the mirror group by its gate area. A 0.25 uA unit grew the old array from 8711 to 15233 um2 for 15 um2 more of gates.
+     - stretch row (area), choice of the committed sizing
+     - ``binsize.layout.alpf_area.estimate`` works out each group's box from the sizing, the mirror group by its count of units at their W and L, and scales the sum of the groups by the ratio of the stage's box to its groups measured on the committed sizing (1.356 on the relaid stage). It also gives the box of the placed groups, which follows the generator where the ratio does not.
+     - ``tests/test_layout_area.py``: every group and the stage within 10% of the generator on the committed sizing and on ``tests/cases/sizing_quarter_unit.toml``, whose mirror array grows 1.50 times for 0.5% more gate area; the estimate against the generator in ``reports/alpf/extraction.md``.

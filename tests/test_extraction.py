@@ -266,13 +266,17 @@ def test_bound_without_signoff_figure_fails():
 def test_area_against_the_estimate():
     drawn = {"alpf": {"pair": {"box_um2": 200.0, "device_um2": 100.0}, "mirrors": {"box_um2": 300.0, "device_um2": 30.0},
                       "routing": {"box_um2": 125.0, "device_um2": 0.0}, "stage": {"box_um2": 625.0, "device_um2": 130.0}}}
-    estimate = {"alpf": {"pair": 220.0, "mirrors": 240.0, "groups": 460.0, "stage": 600.0}}
+    estimate = {"alpf": {"pair": 220.0, "mirrors": 240.0, "groups": 460.0, "stage": 600.0, "floorplan": 650.0}}
     lines = extraction.area_table(drawn, estimate)
     assert lines[2:] == ["| alpf | pair | 200 | 100 | 2.00 | 220 | 1.100 |",
                          "| alpf | mirrors | 300 | 30 | 10.00 | 240 | 0.800 |",
                          "| alpf | groups | 500 | 130 | 3.85 | 460 | 0.920 |",
                          "| alpf | routing | 125 | 0 |  |  |  |",
-                         "| alpf | stage | 625 | 130 | 4.81 | 600 | 0.960 |"]
+                         "| alpf | stage | 625 | 130 | 4.81 | 600 | 0.960 |",
+                         "| alpf | placed groups | 625 |  |  | 650 | 1.040 |"]
+    del estimate["alpf"]["floorplan"]
+    with pytest.raises(extraction.ExtractionError, match="alpf: the area estimate gives None for floorplan"):
+        extraction.area_table(drawn, estimate)
     del estimate["alpf"]["groups"]
     with pytest.raises(extraction.ExtractionError, match="alpf: the area estimate gives None for groups"):
         extraction.area_table(drawn, estimate)

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from binsize import sizing, xschem
+from binsize import extraction, sizing, xschem
 from binsize.layout import alpf, layers
 from tests.test_benches import ROOT
 
@@ -183,3 +183,20 @@ def test_mirror_rows_past_latchup_reach_refused():
     with pytest.raises(alpf.LayoutError, match="LU.a"):
         alpf.mirror_block(db.Layout(), stage, 4)
     alpf.mirror_block(db.Layout(), stage, 3)
+
+
+# pg after extraction, read from the committed extraction report and the layout of commit 079377a
+
+SIGNAL_NETS = ("inp", "inn", "fp", "fn", "sp", "sn", "tail", "outp", "outn")
+
+
+def signal_coupling(found):
+    return sum(found.get(net, 0.0) for net in SIGNAL_NETS)
+
+
+def test_pg_keeps_off_the_signal_nets():
+    found = extraction.read_capacitors(ROOT / "reports/alpf/extraction.md")[("alpf", "pg")]
+    assert signal_coupling(found) < 1e-15
+    # the first layout ran pg beside the tracks of fp and tail, which this bound catches
+    before = extraction.read_capacitor_file(ROOT / "reports/alpf/capacitors_079377a.csv")[1]["pg"]
+    assert signal_coupling(before) > 100e-15

@@ -120,8 +120,10 @@ A scratch run of the same search with the area guard lifted, by a script outside
 
 After extraction (`reports/alpf/extraction.md`) the stage gives 6.004 uVrms at ss_hot_rc_low and meets the row at the other five corners, 0.118 uVrms less than its schematic. The extracted netlist sets the kit's `pre_layout` to 0, which takes the model's own estimate of each device's layout capacitance out, and the drawn wiring then adds less than that estimate: the noise bench at ss_hot_rc_low on the schematic with every MOS at `pre_layout=0` (a scratch run of the bench on the netlist that `binsize schematic alpf` writes, with that parameter added) gives 5.878 uVrms, and the extracted wiring adds 0.126 uVrms to it. The input capacitance at tt moves the same way, 69.1 fF on the schematic, 21.5 fF at `pre_layout=0` and 39.8 fF after extraction.
 
+The layout was then drawn again from the same sizing (design review cases 43, 45 and 46): the followers keep Metal1 and their buses off their gates, which takes each input from 66.6 to 47.7 fF to its follower's source and from 17.1 to 3.1 fF to vss, and pg no longer runs beside fp and tail. After extraction (`.ci/run` on a clean clone of commit 9f68bb3, `reports/alpf/extraction.md`) the stage gives 5.947 uVrms at ss_hot_rc_low and 6.063 uVrms at ss_hot_rc_high, the seventh corner of the locked limits, where the first layout gave 6.120 uVrms (design review case 42). It meets the row at the other six corners. With the followers' instances set back to `pre_layout=1` on that extracted netlist, the noise bench gives 6.307 uVrms at ss_hot_rc_high and 6.191 uVrms at ss_hot_rc_low, an upper bound on what overlap and fringe capacitance missed by the extraction could add.
+
 What limits it: at every seed's end the pole's upper bound, the gain centre and the THD guard bind together with the area guard or the tail mirror device's drop. Less current in the followers than attempt 2 (3.5 against 4 uA) buys more tail current, so the pair and Rs give less noise, while the followers sit at the optimum of their capacitive factor.
 
 ## Conclusion
 
-The best figure of the attempts is attempt 5, the committed sizing: 6.122 uVrms at ss_hot_rc_low on its schematic and 6.004 uVrms after extraction, where the row is met at the other five corners. Its noise power at that corner after extraction must fall by 0.13% to meet the row. The followers sit at the optimum of their capacitive factor against the 2 pF sensor and carry half of the noise power, the sensor's own resistors are 2.5 uV2, and the rest is thermal and flicker noise that only more current, more area or less degeneration lowers. In attempt 5 the supply guard's largest step of current, the pole's upper bound without a load, the gain centre and the THD guard bind together, and lifting the area guard buys 1.5% in the model. The row is therefore out of reach for this topology within the sizer's guard bands on the schematic, and it stays open with the best figure after extraction.
+The best figure of the attempts is attempt 5, the committed sizing, in its second layout: 6.239 uVrms at ss_hot_rc_high on its schematic and 6.063 uVrms there after extraction, where the row is met at the other six corners (5.947 uVrms at ss_hot_rc_low). Its noise power at that corner after extraction must fall by 2.1% to meet the row. The followers sit at the optimum of their capacitive factor against the 2 pF sensor and carry half of the noise power, the sensor's own resistors are 2.5 uV2, and the rest is thermal and flicker noise that only more current, more area or less degeneration lowers. In attempt 5 the supply guard's largest step of current, the pole's upper bound without a load, the gain centre and the THD guard bind together, and lifting the area guard buys 1.5% in the model. The row is therefore out of reach for this topology within the sizer's guard bands on the schematic, and it stays open with the best figure after extraction.
