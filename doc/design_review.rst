@@ -269,7 +269,7 @@ Cases of the review of the sized stage
 Cases of the review of the extracted stage
 ------------------------------------------
 
-The laid-out stage of attempt 5 was reviewed after its first whole sign-off run, with the project's benches run on its extracted netlist and on edited copies of it. The layout was then drawn again with the same sizing, so the figures below that changed come from the layout alone. Unless a line names another run, the extracted figures are those of ``.ci/run`` on a clean clone of commit 9f68bb3, which ``reports/alpf/extraction.md`` reads.
+The cases below were found in the laid-out stage of attempt 5 after its first whole sign-off run, with the project's benches run on its extracted netlist and on edited copies of it ("Design review of the alpf plan", section "Cases found at the review of the extracted stage"). The layout was then drawn again with the same sizing, so the figures below that changed come from the layout alone. Unless a line names another run, the extracted figures are those of ``.ci/run`` on a clean clone of commit 9f68bb3, which ``reports/alpf/extraction.md`` reads.
 
 .. list-table::
    :header-rows: 1
