@@ -532,10 +532,7 @@ def report_command(options):
     files.writable(options.out)
     if options.jobs < 1:
         raise ExtractionError(f"--jobs {options.jobs}: at least one run at a time")
-    try:
-        from .layout import alpf_area, alpf_wiring
-    except ImportError as error:
-        raise ExtractionError(f"no estimate to set against the layout ({error})") from None
+    from .layout import alpf_area, alpf_wiring
     extracted = values(options.extracted, "layout")
     schematic = {}
     for path in options.schematic:

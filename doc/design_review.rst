@@ -314,4 +314,4 @@ The cases below were found in the laid-out stage of attempt 5 after its first wh
      - The area estimate left out routing and scaled the mirror group by its gate area. A 0.25 uA unit grew the old array from 8711 to 15233 um2 for 15 um2 more of gates.
      - stretch row (area), choice of the committed sizing
      - ``binsize.layout.alpf_area.estimate`` works out each group's box from the sizing, the mirror group by its count of units at their W and L, and scales the sum of the groups by the ratio of the stage's box to its groups measured on the committed sizing (1.356 on the relaid stage). It also gives the box of the placed groups, which follows the generator where the ratio does not.
-     - ``tests/test_layout_area.py``: every group and the stage within 10% of the generator on the committed sizing and on ``tests/cases/sizing_quarter_unit.toml``, whose mirror array grows 1.50 times for 0.5% more gate area; the estimate against the generator in ``reports/alpf/extraction.md``.
+     - ``tests/test_layout_area.py``: every group and the stage within 10% of the generator on the committed sizing and on ``tests/cases/sizing_quarter_unit.toml``, whose mirror array grows 1.50 times for 0.5% more gate area (``binsize layout alpf --areas`` on both sizings at commit 9f68bb3); the estimate against the generator in ``reports/alpf/extraction.md``.

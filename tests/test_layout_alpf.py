@@ -153,6 +153,8 @@ def test_odd_pair_refused(tmp_path):
     assert "fingers = 9" in text
     said = refused(tmp_path, text)
     assert "mos.pair.fingers" in said and "two equal common-centroid halves" in said
+    # a sizing fault stops the command at once, not as a floorplan that failed to route
+    assert "floorplan" not in said
 
 
 def test_missing_key_refused(tmp_path):
@@ -180,7 +182,7 @@ def test_mirror_units_keep_one_direction_of_current(drawn):
 
 def test_mirror_rows_past_latchup_reach_refused():
     stage = sizing.load(ROOT / "tests/cases/first_cut.toml")
-    with pytest.raises(alpf.LayoutError, match="LU.a"):
+    with pytest.raises(alpf.LatchupError, match="LU.a"):
         alpf.mirror_block(db.Layout(), stage, 4)
     alpf.mirror_block(db.Layout(), stage, 3)
 
@@ -200,3 +202,26 @@ def test_pg_keeps_off_the_signal_nets():
     # the first layout ran pg beside the tracks of fp and tail, which this bound catches
     before = extraction.read_capacitor_file(ROOT / "reports/alpf/capacitors_079377a.csv")[1]["pg"]
     assert signal_coupling(before) > 100e-15
+
+
+@pytest.mark.parametrize("name", ["1alpf", "alpf-check", "", "alpf check"])
+def test_cell_name_refused(tmp_path, name):
+    with pytest.raises(SystemExit):
+        alpf.main(["alpf", str(ROOT / "tests/cases/first_cut.toml"), "--out", str(tmp_path / "x.gds"), "--cell", name])
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_cell_named(tmp_path):
+    out = tmp_path / "check.gds"
+    alpf.write(ROOT / "tests/cases/first_cut.toml", out, "alpf_check")
+    layout = db.Layout()
+    layout.read(str(out))
+    assert layout.top_cell().name == "alpf_check"
+
+
+def test_drain_pad_within_a_short_bus():
+    stage = sizing.load(ROOT / "tests/cases/first_cut.toml")
+    stage["mos"]["follower"].update(w_um=2.0, l_um=0.5, fingers=1)
+    block = alpf.follower_block(db.Layout(), stage)
+    pads = [area for net, metal, area in block.ports if net == "vss"]
+    assert len(pads) == 2 and all(pad.width() < alpf.DRAIN_PAD for pad in pads)

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from binsize import extraction, sizing
-from binsize.layout import alpf_wiring
+from binsize.layout import alpf_wiring, wiring_fit
 from tests.test_benches import ROOT
 
 REPORT = ROOT / "reports" / "alpf" / "extraction.md"
@@ -88,3 +88,37 @@ def test_weighted_input_refuses_negative(value):
 def test_weighted_input_refuses_garbled(far):
     with pytest.raises(ValueError):
         alpf_wiring.weighted_input(far, "inp")
+
+
+# the fit's reader of Magic's flat netlist
+
+FLAT = """* flat
+X0 n3 a_1_2# vdd vdd sg13_hv_pmos w=2.19u l=8.93u
+X1 n7 a_1_2# vdd vdd sg13_hv_pmos w=2.19u l=8.93u
+C0 a_1_2# vdd 2f
+C1 inp fp 3e-15
+C2 inp a_5_5# 1f
+C3 fp inp 0.5f
+"""
+
+
+def test_fit_reads_a_flat_netlist(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text(FLAT)
+    table = wiring_fit.read_extraction(path)
+    # the mirror gate is named pg; unlabelled nodes are left out
+    assert table["pg"] == pytest.approx({"vdd": 2e-15}, rel=1e-12, abs=0)
+    assert table["inp"] == pytest.approx({"fp": 3.5e-15}, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", [FLAT.replace("3e-15", "three"), FLAT.replace("sg13_hv_pmos", "other")])
+def test_fit_refuses_a_garbled_netlist(tmp_path, text):
+    path = tmp_path / "flat.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        wiring_fit.read_extraction(path)
+
+
+def test_fit_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(OSError):
+        wiring_fit.read_extraction(tmp_path / "none.spice")

@@ -71,6 +71,10 @@ class LayoutError(ValueError):
     pass
 
 
+class LatchupError(LayoutError):
+    pass
+
+
 @dataclasses.dataclass
 class Block:
     cell: db.Cell
@@ -161,7 +165,7 @@ def follower_block(layout, stage):
                           drain_gap=FOLLOWER_DRAIN_GAP)
         # vss lands on a short Metal2 pad at the inner end of the drain bus, away from the input
         metal, bus = follower.terminals["d"]
-        pad = box(follower.cell, layers.METAL2, bus.right - DRAIN_PAD, bus.bottom, bus.right, bus.top)
+        pad = box(follower.cell, layers.METAL2, max(bus.left, bus.right - DRAIN_PAD), bus.bottom, bus.right, bus.top)
         via.row(follower.cell, layers.VIA1, pad.left, pad.right, pad.center().y)
         follower.terminals["d"] = (layers.METAL2, pad)
         bounds = follower.cell.bbox()
@@ -197,6 +201,19 @@ def mirror_rows(stage):
     return [rows for rows in range(1, MAX_MIRROR_ROWS + 1) if -(-count // rows) * (rows - 1) < count]
 
 
+def mirror_lines(devices, rows):
+    """The array's rows from the bottom, each (role, names): the cascodes grouped by device, then the mirror
+    units in sequence over rows of equal columns, a dummy ("cascode" or "mirror") at each end of every row.
+    devices maps each instance name to its entry of xschem.devices."""
+    sequence = spread({name: devices[name]["m"] for name in MIRRORS})
+    columns = -(-len(sequence) // rows)
+    lines = [("cascode", ["cascode"] + [name for name in CASCODES for _ in range(devices[name]["m"])] + ["cascode"])]
+    for row in range(rows):
+        chunk = sequence[row * columns:(row + 1) * columns]
+        lines.append(("mirror", ["mirror"] + chunk + ["mirror"] * (columns + 1 - len(chunk))))
+    return lines
+
+
 def even_segments(length_um, stripe_um):
     """An even stripe count and the stripe length (um) for an rppd whose two ends sit at one side."""
     total = round(length_um / DBU)
@@ -227,13 +244,7 @@ def mirror_block(layout, stage, rows):
     pitch = {role: max(units[name].cell.bbox().width() for name in names + (role,)) + UNIT_GAP
              for role, names in (("mirror", MIRRORS), ("cascode", CASCODES))}
 
-    # the rows from the bottom: the cascodes, then the mirror units in sequence
-    sequence = spread({name: devices[name]["m"] for name in MIRRORS})
-    columns = -(-len(sequence) // rows)
-    lines = [("cascode", ["cascode"] + [name for name in CASCODES for _ in range(devices[name]["m"])] + ["cascode"])]
-    for row in range(rows):
-        chunk = sequence[row * columns:(row + 1) * columns]
-        lines.append(("mirror", ["mirror"] + chunk + ["mirror"] * (columns + 1 - len(chunk))))
+    lines = mirror_lines(devices, rows)
 
     # a row turned over has its drains below and its sources above
     def turned(index):
@@ -382,7 +393,7 @@ def mirror_block(layout, stage, rows):
     # well ring at vdd, the dummies joined to it
     inner = content.enlarged(RING_CLEARANCE, RING_CLEARANCE)
     if inner.height() > 2 * LATCH_REACH:
-        raise LayoutError(f"{rows} mirror rows leave units {inner.height() / 2000:g} um from the ring, past the "
+        raise LatchupError(f"{rows} mirror rows leave units {inner.height() / 2000:g} um from the ring, past the "
                           f"{LATCH_REACH / 1000:g} um that LU.a allows")
     outer = guard_ring(cell, inner, "n")
     for at_left, buses in dummies:
@@ -503,7 +514,7 @@ def draw(stage, cell="alpf"):
         for rows in mirror_rows(stage):
             try:
                 drawn.append(arrange(stage, raised, rows, cell))
-            except (RoutingError, LayoutError) as error:
+            except (RoutingError, LatchupError) as error:
                 failures.append(f"{rows} mirror rows{', CL raised' if raised else ''}: {error}")
     if not drawn:
         raise RoutingError("no floorplan could be routed (" + "; ".join(failures) + ")")

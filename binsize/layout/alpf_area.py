@@ -5,7 +5,7 @@ from . import DBU, grid, layers, mos, rppd
 from .alpf import (BLOCK_GAP, CASCODES, CHANNEL_MARGIN, FOLLOWER_DRAIN_GAP, FOLLOWER_SOURCE_GAP, GROUP_GAP, GROUPS,
                    HEADS_UM, INPUT_REACH, JOIN, JOIN_MARGIN, JOIN_PITCH, LATCH_REACH, MIRRORS, RESISTOR_GROUPS,
                    RING_CLEARANCE, STRAP, STRAP_MARGIN, STRIPE_UM, TAB, TRACK_PITCH, UNIT_GAP, WELL_GAP,
-                   WELL_TO_RESISTOR, LayoutError, even_segments, mirror_rows, segments, spread)
+                   WELL_TO_RESISTOR, LayoutError, even_segments, mirror_lines, mirror_rows, segments)
 from .cmim import METAL5_OVER_MIM, _plate
 from .ring import PSD_OVER_ACTIV, WIDTH as RING
 from .via import PAD
@@ -108,13 +108,7 @@ def mirror_box(devices, rows):
     pitch = {role: max(widths[name] for name in names + (role,)) + UNIT_GAP
              for role, names in (("mirror", MIRRORS), ("cascode", CASCODES))}
 
-    # rows from the bottom, as the generator fills them
-    sequence = spread({name: devices[name]["m"] for name in MIRRORS})
-    columns = -(-len(sequence) // rows)
-    lines = [("cascode", ["cascode"] + [name for name in CASCODES for _ in range(devices[name]["m"])] + ["cascode"])]
-    for row in range(rows):
-        chunk = sequence[row * columns:(row + 1) * columns]
-        lines.append(("mirror", ["mirror"] + chunk + ["mirror"] * (columns + 1 - len(chunk))))
+    lines = mirror_lines(devices, rows)
 
     def nets(index, side):
         turned = index % 2 == 0

@@ -165,13 +165,7 @@ def mirror_array(devices, rows):
         widths = [row_length(devices[name]["ng"], devices[name]["l"]) for name in names] + [dummy]
         units[role] = {"pitch": max(widths) + alpf.UNIT_GAP * NM, "dummy": dummy,
                        "height": row_height(first["w"] / first["ng"])}
-    sequence = alpf.spread({name: devices[name]["m"] for name in alpf.MIRRORS})
-    columns = -(-len(sequence) // rows)
-    lines = [("cascode", ["cascode"] + [name for name in alpf.CASCODES for _ in range(devices[name]["m"])]
-              + ["cascode"])]
-    for row in range(rows):
-        chunk = sequence[row * columns:(row + 1) * columns]
-        lines.append(("mirror", ["mirror"] + chunk + ["mirror"] * (columns + 1 - len(chunk))))
+    lines = alpf.mirror_lines(devices, rows)
 
     # nets below and above each row; rows alternate turned over and upright, and a gate line lies on the source side
     sides = []
