@@ -124,9 +124,6 @@ def deck(folder, netlist, corner, stage, fingers):
              "* the extracted stage met a singular matrix at ss_cold on a node inside Rs, whose side of the",
              "* stage floats while the tail cascode is off, so the solver starts the tail near its level",
              ".nodeset v(xdut.tail)={vdd-1.5}", "",
-             "* the rc netlist orders its nodes differently from one extraction to the next, and one order met",
-             "* the same singular matrix at ss_cold before gmin stepping found the point, so op starts there",
-             ".option noopiter", "",
              ".control", "set num_threads=1", "set numdgt=10", "op", *probes, ".endc", ".end"]
     path = folder / "headroom.sp"
     path.write_text("\n".join(lines) + "\n")

@@ -14,6 +14,11 @@ ibias ibias 0 dc {ibias_dc}
 .nodeset v(ibias)={vdd-1.8} v(outp)=0.4 v(outn)=0.4
 .option reltol=1e-5 vntol=1e-8
 
+* the extracted netlist orders its rc nodes differently from one extraction to the next, and two
+* orders sent Newton from the start to a singular matrix or, with KLU, to v(ibias) near -43 V at
+* ss_cold, where gmin stepping found the stage's own point, so every operating point starts there
+.option noopiter
+
 * stage and load
 xdut inp inn outp outn ibias vdd 0 alpf
 clp outp 0 1p
