@@ -29,7 +29,7 @@ Ports
      - differential output to the modulator's V-I stage
    * - ibias
      - input
-     - 1 uA bias reference, drawn out of the pin toward VSS
+     - 1 uA bias reference, drawn out of the pin toward VSS. The stage's figures are measured with an ideal 1 uA current sink.
    * - vdd
      - supply
      - 3.0 V to 3.6 V
@@ -158,7 +158,7 @@ The table gives the sized stage on its schematic at the six corners of the speci
      - 74.9
      - 74.8
 
-The noise row is missed at ss_hot_rc_low by 0.12 uVrms and met at the other five corners, by 0.025 uVrms at ff_hot and ff_hot_low. The attempts on it are recorded in ``reports/alpf/noise_attempts.md``. The spot noise, a stretch row, is missed at every corner. Every other row is met, THD by 0.92 dB at ff_hot and ff_hot_low and the greatest gain by 0.42 dB at ff_cold_rc_high. The offset of 40 mismatch samples at tt is 2.28 mV as three standard deviations about the mean. With the bench's 1 pF on each output the differential pole lies at 201 kHz (cold corners) to 282 kHz (hot corners), against a row of at least 60 kHz, and without a load at 226 kHz to 324 kHz, against a row of at most 350 kHz. The least headroom, VSD less VDSAT, is 0.104 V in the tail devices and 0.105 V in the follower current sources at ss_hot_rc_low, against the sizer's 0.1 V, and 0.57 V in the pair at ff_hot. The tail mirror device drops 0.422 V and its cascode 0.311 V at ss_cold, against rows of 0.4 V and 0.25 V. At the 90 crossings of MOS corner, passives, temperature and supply (``reports/alpf/crossings.md``, at commit 0e3ad95), the gain stays within 9.28 dB to 11.08 dB and the headroom above 0.104 V, and the noise is worst at ss with wcs passives, 85 C and 3.0 V, 6.24 uVrms.
+The noise row is missed at ss_hot_rc_low by 0.12 uVrms and met at the other five corners, by 0.025 uVrms at ff_hot and ff_hot_low. The attempts on it are recorded in ``reports/alpf/noise_attempts.md``. The spot noise, a stretch row, is missed at every corner. Every other row is met, THD by 0.92 dB at ff_hot and ff_hot_low and the greatest gain by 0.42 dB at ff_cold_rc_high. The PSRR figures hold for an ideal current into ``ibias``, and since the pin follows VDD, a bias source of finite output resistance lowers the rejection of each output, enough with a plain sg13_hv_nmos mirror to take the row's summed figure below 50 dB at ss_cold and ss_hot_rc_high. The offset of 40 mismatch samples at tt is 2.28 mV as three standard deviations about the mean. With the bench's 1 pF on each output the differential pole lies at 201 kHz (cold corners) to 282 kHz (hot corners), against a row of at least 60 kHz, and without a load at 226 kHz to 324 kHz, against a row of at most 350 kHz. The least headroom, VSD less VDSAT, is 0.104 V in the tail devices and 0.105 V in the follower current sources at ss_hot_rc_low, against the sizer's 0.1 V, and 0.57 V in the pair at ff_hot. The tail mirror device drops 0.422 V and its cascode 0.311 V at ss_cold, against rows of 0.4 V and 0.25 V. At the 90 crossings of MOS corner, passives, temperature and supply (``reports/alpf/crossings.md``, at commit 0e3ad95), the gain stays within 9.28 dB to 11.08 dB and the headroom above 0.104 V, and the noise is worst at ss with wcs passives, 85 C and 3.0 V, 6.24 uVrms.
 
 At ss_hot_rc_low the model's figures that the sizer wrote into the sizing file (its table ``predicted``) split the noise power of 37.2 uV2 as followers 51%, Rs 17%, pair 13%, RL 10%, the sensor's 1 Tohm resistors 7% and the follower current sources 3%.
 
