@@ -29,7 +29,7 @@ Ports
      - differential output to the modulator's V-I stage
    * - ibias
      - input
-     - 1 uA bias reference, drawn out of the pin toward VSS. The stage's figures are measured with an ideal 1 uA current sink.
+     - 1 uA bias reference, drawn out of the pin toward VSS. The stage's figures are measured with an ideal 1 uA current sink, except the bias-current runs at 0.8 uA and 1.2 uA.
    * - vdd
      - supply
      - 3.0 V to 3.6 V
